@@ -1,0 +1,1 @@
+"""Tavio measurement code: figures from the transients of the benches."""

@@ -1,0 +1,185 @@
+"""Burst figures: start-up, injection efficiency, amplitude droop, carrier and injection timing."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import WaveformError, crossings, first_crossing, integrate, peaks, read_table
+
+COLUMNS = ("coilp", "coiln", "vdec", "idec", "ilim", "iloss", "vloss", "vddp", "ivdd", "ppm_en", "start", "gna", "gnb")
+
+# Ring-down ends when 99% of the tank energy at the enable's fall is gone (amplitude 10%).
+RINGDOWN_AMPLITUDE = 0.1
+STARTUP_SHARE = 0.8
+
+
+@dataclass
+class Burst:
+    t_enable: float
+    t_start: float
+    t_fall: float
+    t_end: float
+    f_hz: float
+    peak_v: float
+    t_80: float
+    end_v: float
+    e_coil: float
+    e_decap: float
+    e_vdd: float
+    inj_errors: np.ndarray
+
+    @property
+    def startup_cycles(self):
+        return (self.t_80 - self.t_enable) * self.f_hz
+
+    @property
+    def eff_pct(self):
+        return 100 * self.e_coil / self.e_decap
+
+    @property
+    def amp_end_pct(self):
+        return 100 * self.end_v / self.peak_v
+
+    @property
+    def inj_err_ns(self):
+        return float(np.median(self.inj_errors)) * 1e9
+
+    @property
+    def inj_err_worst_ns(self):
+        return worst(self.inj_errors) * 1e9
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if not len(values):
+        raise WaveformError("no values to pick the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def envelope(time, diff, start, stop, hysteresis=0.02):
+    """Peak magnitude of each half cycle of the differential voltage, in time order.
+
+    Half cycles are split where the voltage passes a band of 2% of its largest magnitude, so the
+    bond-wire ringing around a zero crossing makes no half cycle of its own.
+    """
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 3:
+        return np.array([]), np.array([])
+    values = diff[inside]
+    band = hysteresis * np.max(np.abs(values))
+    sign = np.zeros(len(values), dtype=int)
+    state = 0
+    for place, value in enumerate(values):
+        if value > band:
+            state = 1
+        elif value < -band:
+            state = -1
+        sign[place] = state
+    changes = np.nonzero(np.diff(sign) != 0)[0] + 1
+    times, heights = [], []
+    for begin, end in zip(changes[:-1], changes[1:]):
+        if sign[begin] == 0:
+            continue
+        part = np.abs(values[begin:end])
+        best = begin + int(np.argmax(part))
+        times.append(time[inside[best]])
+        heights.append(float(part.max()))
+    return np.array(times), np.array(heights)
+
+
+def injection_errors(time, diff, gate, threshold, start, stop, sign):
+    """Injection starts (gate rising) against the nearest tank peak of the given polarity."""
+    edges = crossings(time, gate, threshold, True)
+    edges = edges[(edges > start) & (edges < stop)]
+    peak_times, peak_values = peaks(time, diff, start - 5e-9, stop + 5e-9, sign)
+    peak_times = peak_times[sign * peak_values > 0]
+    if not len(edges) or not len(peak_times):
+        return np.array([])
+    nearest = peak_times[np.argmin(np.abs(edges[:, None] - peak_times[None, :]), axis=1)]
+    return edges - nearest
+
+
+def measure(table, vdd):
+    """All figures of one burst from its table."""
+    time = table["time"]
+    half = vdd / 2
+    diff = table["coilp"] - table["coiln"]
+    t_enable = first_crossing(time, table["ppm_en"], half, True, what="PPM_EN")
+    t_start = first_crossing(time, table["start"], half, True, after=t_enable - 1e-9, what="START")
+    t_fall = first_crossing(time, table["ppm_en"], half, False, after=t_enable, what="PPM_EN")
+
+    # carrier from zero crossings in the second half of the burst
+    middle = t_start + (t_fall - t_start) / 2
+    zeros = crossings(time, diff, 0.0, True)
+    zeros = zeros[(zeros > middle) & (zeros < t_fall)]
+    if len(zeros) < 4:
+        raise WaveformError("fewer than four carrier cycles in the second half of the burst")
+    f_hz = (len(zeros) - 1) / (zeros[-1] - zeros[0])
+
+    # amplitude envelope
+    times, heights = envelope(time, diff, t_start, time[-1])
+    during = times <= t_fall
+    if not np.any(during):
+        raise WaveformError("no tank peak between START and the enable's fall")
+    peak_v = float(np.max(heights[during]))
+    end_v = float(heights[during][-1])
+    t_80 = first_crossing(time, np.abs(diff), STARTUP_SHARE * peak_v, True, after=t_start, what="|COILP-COILN|")
+
+    # ring-down end
+    after = (times > t_fall) & (heights <= RINGDOWN_AMPLITUDE * end_v)
+    if not np.any(after):
+        raise WaveformError("the run ends before the ring-down has lost 99% of the tank energy")
+    t_end = float(times[after][0])
+
+    # energies in the window
+    e_coil = integrate(time, table["vloss"] * table["iloss"], t_start, t_end)
+    e_decap = integrate(time, table["vdec"] * (table["ilim"] - table["idec"]), t_start, t_end)
+    if e_decap <= 0:
+        raise WaveformError(f"the decap delivered no energy in the window ({e_decap:.3g} J)")
+    e_vdd = integrate(time, table["vddp"] * table["ivdd"], t_start, t_end)
+
+    # injection timing after start-up
+    errors = np.concatenate((
+        injection_errors(time, diff, table["gna"], half, t_80, t_fall, 1),
+        injection_errors(time, diff, table["gnb"], half, t_80, t_fall, -1)))
+    if not len(errors):
+        raise WaveformError("no injection pulse after start-up")
+    return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, e_coil, e_decap, e_vdd, errors)
+
+
+def report(burst):
+    """The figures as name = value lines."""
+    return "\n".join([
+        f"startup_cycles = {burst.startup_cycles:.4f}",
+        f"eff_pct = {burst.eff_pct:.3f}",
+        f"amp_end_pct = {burst.amp_end_pct:.3f}",
+        f"f_mhz = {burst.f_hz / 1e6:.4f}",
+        f"inj_err_ns = {burst.inj_err_ns:.4f}",
+        f"inj_err_worst_ns = {burst.inj_err_worst_ns:.4f}",
+        f"peak_diff_v = {burst.peak_v:.4f}",
+        f"e_coil_nj = {burst.e_coil * 1e9:.5f}",
+        f"e_decap_nj = {burst.e_decap * 1e9:.5f}",
+        f"e_vdd_nj = {burst.e_vdd * 1e9:.5f}",
+        f"enable_to_start_ns = {(burst.t_start - burst.t_enable) * 1e9:.4f}",
+    ])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        print(f"reading {folder / 'burst.txt'}", file=sys.stderr)
+        print(report(measure(read_table(folder / "burst.txt", COLUMNS), vdd)))
+    except WaveformError as error:
+        print(f"burst: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+"""Tests of the burst figures on synthetic tables."""
+
+import numpy as np
+import pytest
+
+from tavio import burst
+from tavio.waveform import WaveformError, read_table
+
+import synthetic
+
+
+@pytest.fixture(scope="module")
+def known():
+    table, expected = synthetic.burst()
+    return burst.measure(table, synthetic.VDD), expected
+
+
+def test_startup_counts_from_the_enable(known):
+    measured, expected = known
+    assert measured.startup_cycles == pytest.approx(expected["startup_cycles"], abs=0.01)
+
+
+def test_efficiency_includes_the_recharge_and_nothing_before_start(known):
+    measured, expected = known
+    assert measured.eff_pct == pytest.approx(expected["eff_pct"], rel=0.003)
+
+
+def test_vdd_energy_in_the_window(known):
+    measured, expected = known
+    assert measured.e_vdd == pytest.approx(expected["e_vdd"], rel=0.003)
+
+
+def test_window_ends_after_the_ringdown(known):
+    measured, expected = known
+    assert measured.t_end == pytest.approx(expected["t_end"], abs=synthetic.PERIOD / 2)
+
+
+def test_amplitude_at_the_end(known):
+    measured, expected = known
+    assert measured.amp_end_pct == pytest.approx(expected["amp_end_pct"], abs=0.5)
+    assert measured.peak_v == pytest.approx(synthetic.A0, rel=0.002)
+
+
+def test_carrier(known):
+    measured, expected = known
+    assert measured.f_hz / 1e6 == pytest.approx(expected["f_mhz"], rel=0.001)
+
+
+def test_injection_error_sign(known):
+    measured, expected = known
+    assert measured.inj_err_ns == pytest.approx(expected["inj_err_ns"], abs=0.02)
+
+
+def test_swapped_gates_show_half_a_period_of_error():
+    table, _ = synthetic.burst(swap_gates=True)
+    measured = burst.measure(table, synthetic.VDD)
+    assert abs(measured.inj_err_ns) > 0.4 * synthetic.PERIOD * 1e9
+
+
+@pytest.mark.parametrize("errors, picked", [((0.5e-9, -0.6e-9), -0.6), ((-0.6e-9, 0.5e-9), -0.6),
+                                             ((0.6e-9, -0.5e-9), 0.6), ((-0.5e-9, 0.6e-9), 0.6)])
+def test_worst_injection_error_in_both_orders(errors, picked):
+    table, _ = synthetic.burst(extra_errors=errors)
+    assert burst.measure(table, synthetic.VDD).inj_err_worst_ns == pytest.approx(picked, abs=0.02)
+
+
+@pytest.mark.parametrize("values, picked", [([1.0, -2.0], -2.0), ([-2.0, 1.0], -2.0), ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0)])
+def test_worst(values, picked):
+    assert burst.worst(values) == picked
+
+
+def test_report_and_main(tmp_path, known):
+    table, _ = synthetic.burst()
+    synthetic.write(table, tmp_path / "burst.txt")
+    assert burst.main([str(tmp_path)]) == 0
+    lines = burst.report(known[0]).split("\n")
+    assert lines[0].startswith("startup_cycles = ")
+    assert all(" = " in line for line in lines)
+
+
+def test_short_run_fails():
+    table, _ = synthetic.burst(stop=900e-9)
+    with pytest.raises(WaveformError, match="ring-down"):
+        burst.measure(table, synthetic.VDD)
+
+
+def test_no_start_fails():
+    table, _ = synthetic.burst()
+    table["start"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveformError, match="START"):
+        burst.measure(table, synthetic.VDD)
+
+
+def test_reversed_decap_current_fails():
+    table, _ = synthetic.burst()
+    table["idec"] = -table["idec"]
+    table["ilim"] = -table["ilim"]
+    with pytest.raises(WaveformError, match="no energy"):
+        burst.measure(table, synthetic.VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    assert burst.main([str(tmp_path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    table, _ = synthetic.burst(stop=100e-9)
+    del table["gnb"]
+    synthetic.write(table, tmp_path / "burst.txt")
+    with pytest.raises(WaveformError, match="no column gnb"):
+        read_table(tmp_path / "burst.txt", burst.COLUMNS)
+    assert burst.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("damage", ["word", "short", "header", "nan", "empty", "backwards"])
+def test_garbled_table_fails(tmp_path, damage):
+    table, _ = synthetic.burst(stop=100e-9)
+    path = synthetic.write(table, tmp_path / "burst.txt")
+    lines = path.read_text().split("\n")
+    if damage == "word":
+        lines[5] = lines[5].replace(lines[5].split()[3], "x1.2e-3")
+    elif damage == "short":
+        lines[5] = " ".join(lines[5].split()[:-1])
+    elif damage == "header":
+        lines[0] = lines[0].replace("time", "t")
+    elif damage == "nan":
+        lines[5] = lines[5].replace(lines[5].split()[3], "nan")
+    elif damage == "backwards":
+        lines[5], lines[6] = lines[6], lines[5]
+    else:
+        lines = lines[:2]
+    path.write_text("\n".join(lines))
+    with pytest.raises(WaveformError):
+        read_table(path, burst.COLUMNS)
