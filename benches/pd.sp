@@ -26,11 +26,11 @@ cready ready 0 5f
 
 * average over whole clock periods, once the start has settled
 .tran 10n 62.5u
-.meas tran ibat_avg avg i(vbat) from=22.5u to=62.5u
-.meas tran idd_avg avg i(vdd) from=22.5u to=62.5u
 
 .control
 run
+meas tran ibat_avg avg i(vbat) from=22.5u to=62.5u
+meas tran idd_avg avg i(vdd) from=22.5u to=62.5u
 let ipd = -(ibat_avg + idd_avg) * 1e9
 echo "ipd_na = $&ipd"
 let ibat_na = -ibat_avg * 1e9
