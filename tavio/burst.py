@@ -1,5 +1,6 @@
 """Burst figures: start-up, injection efficiency, amplitude droop, carrier and injection timing."""
 
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -11,9 +12,15 @@ from .waveform import WaveformError, crossings, first_crossing, integrate, peaks
 
 COLUMNS = ("coilp", "coiln", "vdec", "idec", "ilim", "iloss", "vloss", "vddp", "ivdd", "ppm_en", "start", "gna", "gnb")
 
+# The tank voltage is the differential voltage averaged over 0.33 ns, which removes the bond-wire and pad
+# resonance near 3 GHz that each H-bridge edge sets ringing.
+STEP = 10e-12
+SMOOTHING = 0.33e-9
 # Ring-down ends when 99% of the tank energy at the enable's fall is gone (amplitude 10%).
 RINGDOWN_AMPLITUDE = 0.1
 STARTUP_SHARE = 0.8
+# The amplitude at the end is the largest tank voltage in the last 9 ns, which holds a peak of each sign.
+END_WINDOW = 9e-9
 
 
 @dataclass
@@ -32,8 +39,13 @@ class Burst:
     inj_errors: np.ndarray
 
     @property
+    def sustained(self):
+        """Whether the tank still rings at the enable's fall, above a tenth of its peak."""
+        return self.end_v > RINGDOWN_AMPLITUDE * self.peak_v
+
+    @property
     def startup_cycles(self):
-        return (self.t_80 - self.t_enable) * self.f_hz
+        return (self.t_80 - self.t_enable) * self.f_hz if self.sustained else math.nan
 
     @property
     def eff_pct(self):
@@ -49,6 +61,8 @@ class Burst:
 
     @property
     def inj_err_worst_ns(self):
+        if np.isnan(self.inj_errors).all():
+            return math.nan
         return worst(self.inj_errors) * 1e9
 
 
@@ -60,16 +74,27 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def envelope(time, diff, start, stop, hysteresis=0.02):
-    """Peak magnitude of each half cycle of the differential voltage, in time order.
-
-    Half cycles are split where the voltage passes a band of 2% of its largest magnitude, so the
-    bond-wire ringing around a zero crossing makes no half cycle of its own.
-    """
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if len(inside) < 3:
+def tank_voltage(time, diff, start, stop):
+    """The differential voltage on a uniform grid between two times, averaged over 0.33 ns."""
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    if stop - start < 4 * SMOOTHING:
         return np.array([]), np.array([])
-    values = diff[inside]
+    grid = np.arange(start, stop, STEP)
+    values = np.interp(grid, time, diff)
+    width = int(round(SMOOTHING / STEP))
+    kernel = np.ones(width) / width
+    padded = np.concatenate((np.full(width // 2, values[0]), values, np.full(width - 1 - width // 2, values[-1])))
+    return grid, np.convolve(padded, kernel, mode="valid")
+
+
+def half_cycles(time, diff, start, stop, hysteresis=0.02):
+    """Half cycles of the tank voltage: the times it changes sign, and each one's peak.
+
+    A sign change counts once the voltage has passed a band of 2% of its largest magnitude.
+    """
+    grid, values = tank_voltage(time, diff, start, stop)
+    if len(grid) < 3:
+        return np.array([]), np.array([]), np.array([])
     band = hysteresis * np.max(np.abs(values))
     sign = np.zeros(len(values), dtype=int)
     state = 0
@@ -86,9 +111,24 @@ def envelope(time, diff, start, stop, hysteresis=0.02):
             continue
         part = np.abs(values[begin:end])
         best = begin + int(np.argmax(part))
-        times.append(time[inside[best]])
+        times.append(grid[best])
         heights.append(float(part.max()))
-    return np.array(times), np.array(heights)
+    turns = grid[changes[sign[changes - 1] != 0]]
+    return turns, np.array(times), np.array(heights)
+
+
+def envelope(time, diff, start, stop):
+    """Peak magnitude of each half cycle, in time order."""
+    _, times, heights = half_cycles(time, diff, start, stop)
+    return times, heights
+
+
+def carrier(time, diff, start, stop):
+    """Carrier frequency from the half cycles between two times."""
+    turns, _, _ = half_cycles(time, diff, start, stop)
+    if len(turns) < 8:
+        raise WaveformError("fewer than four carrier cycles to take the frequency from")
+    return (len(turns) - 1) / (2 * (turns[-1] - turns[0]))
 
 
 def injection_errors(time, diff, gate, threshold, start, stop, sign):
@@ -112,13 +152,11 @@ def measure(table, vdd):
     t_start = first_crossing(time, table["start"], half, True, after=t_enable - 1e-9, what="START")
     t_fall = first_crossing(time, table["ppm_en"], half, False, after=t_enable, what="PPM_EN")
 
-    # carrier from zero crossings in the second half of the burst
-    middle = t_start + (t_fall - t_start) / 2
-    zeros = crossings(time, diff, 0.0, True)
-    zeros = zeros[(zeros > middle) & (zeros < t_fall)]
-    if len(zeros) < 4:
-        raise WaveformError("fewer than four carrier cycles in the second half of the burst")
-    f_hz = (len(zeros) - 1) / (zeros[-1] - zeros[0])
+    # carrier over the second half of the burst, if the tank still rings there
+    try:
+        f_hz = carrier(time, diff, t_start + (t_fall - t_start) / 2, t_fall)
+    except WaveformError:
+        f_hz = math.nan
 
     # amplitude envelope
     times, heights = envelope(time, diff, t_start, time[-1])
@@ -126,14 +164,18 @@ def measure(table, vdd):
     if not np.any(during):
         raise WaveformError("no tank peak between START and the enable's fall")
     peak_v = float(np.max(heights[during]))
-    end_v = float(heights[during][-1])
-    t_80 = first_crossing(time, np.abs(diff), STARTUP_SHARE * peak_v, True, after=t_start, what="|COILP-COILN|")
+    grid, tank = tank_voltage(time, diff, t_start, t_fall)
+    end_v = float(np.max(np.abs(tank[grid >= t_fall - END_WINDOW])))
+    t_80 = first_crossing(grid, np.abs(tank), STARTUP_SHARE * peak_v, True, what="|COILP-COILN|")
 
-    # ring-down end
-    after = (times > t_fall) & (heights <= RINGDOWN_AMPLITUDE * end_v)
-    if not np.any(after):
-        raise WaveformError("the run ends before the ring-down has lost 99% of the tank energy")
-    t_end = float(times[after][0])
+    # ring-down end; a tank that is already quiet at the fall closes the window there
+    if end_v <= RINGDOWN_AMPLITUDE * peak_v:
+        t_end = t_fall
+    else:
+        after = (times > t_fall) & (heights <= RINGDOWN_AMPLITUDE * end_v)
+        if not np.any(after):
+            raise WaveformError("the run ends before the ring-down has lost 99% of the tank energy")
+        t_end = float(times[after][0])
 
     # energies in the window
     e_coil = integrate(time, table["vloss"] * table["iloss"], t_start, t_end)
@@ -147,25 +189,27 @@ def measure(table, vdd):
         injection_errors(time, diff, table["gna"], half, t_80, t_fall, 1),
         injection_errors(time, diff, table["gnb"], half, t_80, t_fall, -1)))
     if not len(errors):
-        raise WaveformError("no injection pulse after start-up")
+        errors = np.array([math.nan])
     return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, e_coil, e_decap, e_vdd, errors)
 
 
 def report(burst):
-    """The figures as name = value lines."""
-    return "\n".join([
-        f"startup_cycles = {burst.startup_cycles:.4f}",
-        f"eff_pct = {burst.eff_pct:.3f}",
-        f"amp_end_pct = {burst.amp_end_pct:.3f}",
-        f"f_mhz = {burst.f_hz / 1e6:.4f}",
-        f"inj_err_ns = {burst.inj_err_ns:.4f}",
-        f"inj_err_worst_ns = {burst.inj_err_worst_ns:.4f}",
-        f"peak_diff_v = {burst.peak_v:.4f}",
-        f"e_coil_nj = {burst.e_coil * 1e9:.5f}",
-        f"e_decap_nj = {burst.e_decap * 1e9:.5f}",
-        f"e_vdd_nj = {burst.e_vdd * 1e9:.5f}",
-        f"enable_to_start_ns = {(burst.t_start - burst.t_enable) * 1e9:.4f}",
-    ])
+    """The figures as name = value lines; one that the burst can't give reads failed."""
+    figures = [
+        ("startup_cycles", burst.startup_cycles, 4),
+        ("eff_pct", burst.eff_pct, 3),
+        ("amp_end_pct", burst.amp_end_pct, 3),
+        ("f_mhz", burst.f_hz / 1e6 if burst.sustained else math.nan, 4),
+        ("inj_err_ns", burst.inj_err_ns, 4),
+        ("inj_err_worst_ns", burst.inj_err_worst_ns, 4),
+        ("peak_diff_v", burst.peak_v, 4),
+        ("e_coil_nj", burst.e_coil * 1e9, 5),
+        ("e_decap_nj", burst.e_decap * 1e9, 5),
+        ("e_vdd_nj", burst.e_vdd * 1e9, 5),
+        ("enable_to_start_ns", (burst.t_start - burst.t_enable) * 1e9, 4),
+    ]
+    return "\n".join(f"{name} = failed" if math.isnan(value) else f"{name} = {value:.{digits}f}"
+                     for name, value, digits in figures)
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .burst import envelope
+from .burst import carrier, envelope
 from .waveform import WaveformError, crossings, first_crossing, read_table
 
 COLUMNS = ("vbat_pin", "vdec", "coilp", "coiln", "ibat", "pd", "ppm_en", "ready")
@@ -94,11 +94,10 @@ def burst_ok(table, rise, fall):
     peak = heights.max()
     if peak < LEAST_SWING * float(np.interp(rise, time, table["vbat_pin"])):
         return False
-    zeros = crossings(time, diff, 0.0, True)
-    zeros = zeros[(zeros > rise) & (zeros < fall)]
-    if len(zeros) < 4:
+    try:
+        period = 1 / carrier(time, diff, rise, fall)
+    except WaveformError:
         return False
-    period = (zeros[-1] - zeros[0]) / (len(zeros) - 1)
     grown = times[heights >= STARTUP_SHARE * peak][0]
     if grown - rise > STARTUP_CYCLES * period:
         return False

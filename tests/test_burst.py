@@ -38,7 +38,7 @@ def test_window_ends_after_the_ringdown(known):
 def test_amplitude_at_the_end(known):
     measured, expected = known
     assert measured.amp_end_pct == pytest.approx(expected["amp_end_pct"], abs=0.5)
-    assert measured.peak_v == pytest.approx(synthetic.A0, rel=0.002)
+    assert measured.peak_v == pytest.approx(synthetic.A0, rel=0.005)
 
 
 def test_carrier(known):
@@ -132,3 +132,35 @@ def test_garbled_table_fails(tmp_path, damage):
     path.write_text("\n".join(lines))
     with pytest.raises(WaveformError):
         read_table(path, burst.COLUMNS)
+
+
+def test_ringing_near_zero_makes_no_half_cycle():
+    table, expected = synthetic.burst()
+    time = table["time"]
+    since_zero = (time - synthetic.T_START - synthetic.PERIOD / 4) % (synthetic.PERIOD / 2)
+    ringing = 1.2 * np.sin(2 * np.pi * 3e9 * since_zero) * np.exp(-since_zero / 0.3e-9)
+    ringing = np.where((time > synthetic.T_START) & (time < synthetic.T_FALL), ringing, 0.0)
+    table["coilp"] = table["coilp"] + ringing / 2
+    table["coiln"] = table["coiln"] - ringing / 2
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.f_hz / 1e6 == pytest.approx(expected["f_mhz"], rel=0.002)
+    assert measured.eff_pct == pytest.approx(expected["eff_pct"], rel=0.003)
+
+
+def test_dead_tank_still_gives_an_efficiency():
+    table, _ = synthetic.burst()
+    time = table["time"]
+    quiet = time > synthetic.T_START + 3 * synthetic.PERIOD
+    table["coilp"] = np.where(quiet, 1.8, table["coilp"])
+    table["coiln"] = np.where(quiet, 1.8, table["coiln"])
+    table["iloss"] = np.where(quiet, 0.0, table["iloss"])
+    table["gna"] = np.zeros_like(time)
+    table["gnb"] = np.zeros_like(time)
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.amp_end_pct < 1
+    assert measured.eff_pct < 5
+    assert measured.t_end == pytest.approx(synthetic.T_FALL, abs=0.2e-9)
+    lines = burst.report(measured)
+    assert "f_mhz = failed" in lines
+    assert "startup_cycles = failed" in lines
+    assert "inj_err_ns = failed" in lines

@@ -1,0 +1,56 @@
+# Tavio datasheet
+
+Tavio turns a pulse-position enable into 112 MHz bursts on an off-chip 1 x 8 mm² coil. Each burst is
+paid for by the macro's own 1.3 nF MIM decap, and between packets the macro is powered down. The circuit
+follows the transmitter of "A 10 mm³ Inductive Coupling Radio for Syringe-Implantable Smart Sensor
+Nodes" (Section IV-A).
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VBAT | supply | 3.0 to 4.2 V | thin-film battery, through its own source resistance |
+| VDD | supply | 1.62 to 1.98 V | logic supply |
+| VSS | ground | | common ground |
+| CLK | input | VDD | 200 kHz baseband clock |
+| PD | input | VDD | power-down, active high, asynchronous |
+| PPM_EN | input | VDD | its rising edge sets the pulse position, its width the burst length (150 to 1320 ns) |
+| DCODE[3:0] | input | VDD | injection timing offset, static, nominal 4'b1000 |
+| COILP, COILN | inout | VDEC | coil terminals |
+| READY | output | VDD | high once awake and settled, low in power-down |
+
+## Operation
+
+You wake the macro by releasing PD with VDD present. The decap starts charging through the limiter at
+once. Two clock edges later the sequencer leaves reset, it closes the common-mode divider 20 clocks after
+that, and it raises READY 380 clocks (1.9 ms) after reset. From then on each rising edge of PPM_EN starts a
+burst.
+
+| State | Entered by | What happens |
+|---|---|---|
+| OFF | PD high, or VDD absent | limiter and divider open, VDDI header off, H-bridge and start switches held off from VDEC, READY low |
+| WAKE | PD low with VDD present | the decap charges, the sequencer counts, the divider closes 100 µs in |
+| READY | the count is done | READY and ARM high, start capacitors precharged, coil held at VCM by its bias resistors |
+| START | PPM_EN rises while ARM is high | a 1.2 ns one-shot sets START, the precharge opens and C1 (0 V) and C2 (VDEC) kick the tank |
+| INJECT | COILN crosses COILP, or START times out | START ends and sets LOOP, the precharge closes again, and the H-bridge injects near each tank peak |
+| GATE | PPM_EN falls | LOOP clears at once and the tank rings down; the sequencer re-arms the macro 4 clocks after PPM_EN is low |
+
+A burst longer than the burst timer (at least 1.4 µs at every corner) is cut, and OVERRUN makes the
+sequencer hold READY and ARM low for 100 clocks and until PPM_EN is low. Keep enables within 150 to
+1320 ns and at least 250 µs apart, because the decap needs that long to recover most of its charge
+through the limiter.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+![Burst at tt](burst_tt.png)
+
+## Application notes
+
+Connect the coil directly between COILP and COILN, with its bond wires and pads kept short. The macro
+tunes a 200 nH coil with 9.1 pF of self-capacitance to about 109 MHz with its own 1.0 pF MIM capacitor
+and its device capacitance. VCM is internal, and the coil needs no bias of its own.
+
+The battery must see the macro's own 5.4 pF of VBAT decoupling only. A larger external capacitor on VBAT
+is harmless, but the battery's source resistance sets how fast the decap refills.
