@@ -39,7 +39,7 @@ meas tran overrun_long max v(overrun) from=61n to=1.55u
 meas tran t_enable when v(ppm_en)=0.9 rise=2
 meas tran t_overrun when v(overrun)=0.9 rise=1
 meas tran t_loop_off when v(xcore.loop)=0.9 fall=2
-let long_burst_overruns = overrun_long > 0.9
+let long_burst_overruns = overrun_long gt 0.9
 let timer_us = (t_overrun - t_enable) * 1e6
 let loop_lag_ns = (t_loop_off - t_overrun) * 1e9
 echo "long_burst_overruns = $&long_burst_overruns"

@@ -103,9 +103,11 @@ xrdiv12 div11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 * that a burst pulls through the coil bias resistors to a few mV.
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
-* Coil bias, 100 kOhm each
-xrbiasp VCM COILP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrbiasn VCM COILN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* Coil bias, 500 kOhm each
+* A burst that moves the coil common mode pumps charge into the hold capacitor through
+* these resistors. At 500 kOhm that moves VCM by only a few mV before the next enable.
+xrbiasp VCM COILP VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xrbiasn VCM COILN VSS sky130_fd_pr__res_high_po w=0.35 l=540
 
 * Wiring
 cw_VDEC VDEC VSS 100f
