@@ -131,12 +131,31 @@ def carrier(time, diff, start, stop):
     return (len(turns) - 1) / (2 * (turns[-1] - turns[0]))
 
 
+def tank_peaks(time, diff, start, stop, sign):
+    """Tank peaks of one polarity, each taken midway between the zero crossings around it.
+
+    The injection clamps the waveform near the peak and can make a local extreme of its own,
+    so the peak is placed from the zero crossings, which the injection hardly moves.
+    """
+    grid, tank = tank_voltage(time, diff, start, stop)
+    if len(grid) < 3:
+        return np.array([])
+    zeros = np.sort(np.concatenate((crossings(grid, tank, 0.0, True), crossings(grid, tank, 0.0, False))))
+    # keep the zero crossing that ends each half cycle, so ringing near zero adds none
+    turns, _, _ = half_cycles(time, diff, start, stop)
+    if len(turns) < 2:
+        return np.array([])
+    ends = np.array([zeros[zeros <= turn][-1] for turn in turns if np.any(zeros <= turn)])
+    middles = (ends[:-1] + ends[1:]) / 2
+    level = np.interp(middles, grid, tank)
+    return middles[sign * level > 0]
+
+
 def injection_errors(time, diff, gate, threshold, start, stop, sign):
     """Injection starts (gate rising) against the nearest tank peak of the given polarity."""
     edges = crossings(time, gate, threshold, True)
     edges = edges[(edges > start) & (edges < stop)]
-    peak_times, peak_values = peaks(time, diff, start - 5e-9, stop + 5e-9, sign)
-    peak_times = peak_times[sign * peak_values > 0]
+    peak_times = tank_peaks(time, diff, start - 10e-9, stop + 10e-9, sign)
     if not len(edges) or not len(peak_times):
         return np.array([])
     nearest = peak_times[np.argmin(np.abs(edges[:, None] - peak_times[None, :]), axis=1)]

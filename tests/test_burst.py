@@ -164,3 +164,15 @@ def test_dead_tank_still_gives_an_efficiency():
     assert "f_mhz = failed" in lines
     assert "startup_cycles = failed" in lines
     assert "inj_err_ns = failed" in lines
+
+
+def test_injection_bump_at_the_peak_does_not_move_it():
+    table, expected = synthetic.burst()
+    time = table["time"]
+    bump = np.zeros_like(time)
+    for gate, sign in ((table["gna"], 1), (table["gnb"], -1)):
+        bump += sign * 0.3 * gate / synthetic.VDD
+    table["coilp"] = table["coilp"] + bump / 2
+    table["coiln"] = table["coiln"] - bump / 2
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.inj_err_ns == pytest.approx(expected["inj_err_ns"], abs=0.03)
