@@ -35,7 +35,8 @@ First review
      - tavio_ctrl's burst timer (at least 1.4 us at every corner, about 2 us at tt) clears LOOP and sets
        OVERRUN. The sequencer then holds READY and ARM low for 100 clocks and until PPM_EN is low. ARM
        low clears START and LOOP.
-     - not yet: the 5 us enable case is listed as overrun_case
+     - timer bench (project rows long_burst_overrun and burst_timer: a 1320 ns enable, then an enable
+       held for 5 us); the sequencer's 100-clock hold is not run yet (listed as overrun_case)
    * - R3
      - At ff_hot the limiter plus the divider's inrush into an empty hold capacitor reach 15.4 uA.
      - blocks ibat_peak
@@ -123,16 +124,20 @@ Second review
      - blocks main_bursts
      - The comparator compares COILN with COILP, which is the half-battery crossing when the coil is
        centred. The START timeout sets LOOP too.
-     - not yet: the burst run from the lowest VDEC of a packet is listed as low_vdec_burst
+     - burst_low bench (project row low_vdec_startup: a 1320 ns enable with the decap at 77% of the
+       battery and VCM at half of it). The burst now starts at every corner, but its start-up takes
+       more than 2 cycles, which is listed
    * - S2
      - VDD rises with PD already low, so the always-on flip-flops never see a clear and can power up
        released.
      - misbehaves
-     - EN, which clears the always-on flip-flops, holds low for a while after VDD rises.
+     - tavio_supply holds EN low for about 3 us after VDD reaches 1.6 V (4 MOhm of res_high_po on
+       1.8 pF), and EN clears the always-on flip-flops.
      - not yet: the run in which VDD rises with PD low is listed as vdd_ramp_case
    * - S3
      - A 1.6 us burst timer can expire at 1.12 to 1.19 us at the fast corner and cut a legal 1320 ns
        burst, and the overrun hold then costs the next pulse too.
      - blocks main_bursts
      - The timer is at least 1.4 us at every corner, about 2 us at tt.
-     - not yet: the 1320 ns enable followed by another 250 us later is listed as long_burst_case
+     - timer bench (project rows long_burst_overrun and burst_timer) at every corner; the packet with a
+       second enable 250 us later is not run yet (listed as long_burst_case)
