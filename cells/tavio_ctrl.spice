@@ -60,4 +60,14 @@ xburst_nor1 arm_b burst_qb VSS VSS VDDI VDDI burst_q sky130_fd_sc_hd__nor2_1
 xburst_nor2 start_q burst_q VSS VSS VDDI VDDI burst_qb sky130_fd_sc_hd__nor2_1
 xburst_buf burst_q VSS VSS VDDI VDDI BURST sky130_fd_sc_hd__buf_2
 
+* Wiring
+cw_START START VSS 10f
+cw_LOOP LOOP VSS 10f
+cw_BURST BURST VSS 5f
+cw_OVERRUN OVERRUN VSS 5f
+cw_shot shot VSS 2f
+cw_start_q start_q VSS 2f
+cw_loop_q loop_q VSS 2f
+cw_timeout_node timeout_node VSS 2f
+cw_timer_node timer_node VSS 3f
 .ends tavio_ctrl

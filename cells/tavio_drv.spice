@@ -7,32 +7,28 @@ xsideb PB GPB GPA GNB VDDI VDEC VSS tavio_drv_side
 
 * One diagonal: GN follows P, GP is its active-low copy on VDEC
 .subckt tavio_drv_side P GP GPOTHER GN VDDI VDEC VSS
-xi1 P N1 VDDI VSS tavio_drv_inv wn=1 wp=2
-
 * NMOS gate buffer
 * GN is held about 0.4 ns past the end of P, so the NMOS always releases after the
 * PMOS. The low terminal is then clamped to VSS at every release, which sets the
 * coil common mode near half the swing instead of letting PMOS tails pump it up.
-* about 0.4 ns stretch
-xs1 N1 S1 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
+* Two stages only, to keep the delay after the trigger short.
+xs1 P S1 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
 xs2 S1 S2 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
-xi2 N1 S2 N2 VDDI VSS tavio_drv_nand2 wn=6 wp=6
-xi3 N2 N3 VDDI VSS tavio_drv_inv wn=9 wp=18 nf=2
-xi4 N3 GN VDDI VSS tavio_drv_inv wn=27 wp=54 nf=6
+xi2 P S2 GNN VDDI VSS tavio_drv_nor2 wn=8 wp=12
+xi3 GNN GN VDDI VSS tavio_drv_inv wn=27 wp=54 nf=6
 
 * PMOS gate pull-down, timed by P alone
-xd1 N1 D1 VDDI VSS tavio_drv_inv wn=1 wp=2
-xd2 D1 D2 VDDI VSS tavio_drv_inv wn=2 wp=4
-xd3 D2 PULL VDDI VSS tavio_drv_inv wn=6 wp=12 nf=2
+xd1 P N1 VDDI VSS tavio_drv_inv wn=1.5 wp=3
+xd3 N1 PULL VDDI VSS tavio_drv_inv wn=6 wp=12 nf=2
 xmpd GP PULL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * restore window, opened as soon as P ends
-xw1 D1 W1 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
+xw1 PULL W1 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
 xw2 W1 W2 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
 xw3 W2 W3 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
 xw4 W3 W4 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
-xwn D2 W4 WIN VDDI VSS tavio_drv_nand2 wn=1 wp=1
+xwn N1 W4 WIN VDDI VSS tavio_drv_nand2 wn=1 wp=1
 xw5 WIN W5 VDDI VSS tavio_drv_inv wn=2 wp=4
 xw6 W5 RESTORE VDDI VSS tavio_drv_inv wn=8 wp=16 nf=2
 
@@ -52,8 +48,7 @@ xmk GP GPOTHER VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wiring
-cw_N2 N2 VSS 5f
-cw_N3 N3 VSS 5f
+cw_GNN GNN VSS 5f
 cw_PULL PULL VSS 5f
 cw_RESTORE RESTORE VSS 5f
 cw_GP GP VSS 15f
@@ -79,3 +74,15 @@ xna Y A MID VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 xnb MID B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tavio_drv_nand2
+
+* A is the input next to the output
+.subckt tavio_drv_nor2 A B Y VDDI VSS wn=1 wp=2
+xpb MID B VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa Y A MID VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tavio_drv_nor2

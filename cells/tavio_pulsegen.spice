@@ -19,25 +19,40 @@ xmask LOOP LOOPD MASK VDDI VSS tavio_pulsegen_nand2
 * resistor from COILN adds a term in antiphase with COILP, so the trip comes
 * early by the delay of the chain that follows.
 xcs COILP SENSE sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-* 20 kOhm sets a lead of about 1.2 ns, 200 fF only blocks the DC
-xrx COILN LEAD VSS sky130_fd_pr__res_high_po w=0.35 l=22
+* 32 kOhm sets the lead for the short chain that follows, 200 fF only blocks the DC
+xrx COILN LEAD VSS sky130_fd_pr__res_high_po w=0.35 l=35
 xcx LEAD SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 26 uA at the trip point
-xmn AMP SENSE FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp AMP SENSE HEAD VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
-+ ad=0.73 as=0.73 pd=5.58 ps=5.58
+* about 80 uA at the trip point, so its own delay stays short against the lead
+xmn AMP SENSE FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp AMP SENSE HEAD VDDI sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
++ ad=2.18 as=2.18 pd=15.58 ps=15.58
 * 20 kOhm keeps the output out of the rails at the start-up amplitude
 xrf AMP SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+
+* early trip at small swings
+* EDGE feeds about 13 uA back into SENSE, always toward the next trip. Against
+* the small signal of the first cycles it brings the trip forward by a few
+* hundred ps, against the full swing by far less. A stronger feedback lets the
+* edge chatter at ff_hot.
+xrq EDGE SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=70
+
+* clamp
+* The injection edges kick SENSE by a volt through the sense caps. The diodes
+* hold SENSE within a threshold of AMP, so it recovers before the next edge.
+xclu AMP AMP SENSE VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcld SENSE SENSE AMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * supply switches
 * The long devices keep about 1 uA flowing while LOOP is low, which holds SENSE
 * and the lead cap at their running bias, so the first peak after XING is timed
 * right. Cutting the supply instead leaves a 0.9 V step that takes ns to decay.
-xmfoot FOOT LOOP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmhead HEAD LOOPB VDDI VDDI sky130_fd_pr__pfet_01v8 w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfoot FOOT LOOP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmhead HEAD LOOPB VDDI VDDI sky130_fd_pr__pfet_01v8 w=24 l=0.15
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
 * The NMOS keeper is two 8 um long devices in series because a single 20 um
 * one fails the operating point at ss.
 xmkeepn FOOT VDDI KEEP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
@@ -53,27 +68,41 @@ xzsn AMP ZERO SENSE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xzsp AMP ZEROB SENSE VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* square up, same ratio as the preamplifier so it sits at the same trip point
-xg1 AMP AMPB VDDI VSS tavio_pulsegen_inv wn=1 wp=2.5
+* square up
+* Two replicas of the preamplifier on the same switched rails, so each trips
+* exactly at the preamplifier's own bias point and the small swings of the
+* first cycles still give sharp edges.
+xg1n AMPB AMP FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1p AMPB AMP HEAD VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
++ ad=0.73 as=0.73 pd=5.58 ps=5.58
+* twice as wide to drive the trim load and both output gates
+xg2n EDGE AMPB FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2p EDGE AMPB HEAD VDDI sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* tunable delay, code-switched loads
-* The wide PMOS evens the rise and fall into the trim load, so A and B match.
-xg2 AMPB SLOW VDDI VSS tavio_pulsegen_inv wn=0.8 wp=3
-xsw0 SLOW DCODE0 TRIM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* tunable delay, code-switched loads on the squared edge
+* The loads are kept small, so the delay after the trigger stays short and
+* tracks the corners little. 4'b1000 puts about 16 fF on EDGE.
+xsw0 EDGE DCODE0 TRIM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw1 SLOW DCODE1 TRIM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xsw1 EDGE DCODE1 TRIM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw2 EDGE DCODE2 TRIM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw2 SLOW DCODE2 TRIM2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
+xsw3 EDGE DCODE3 TRIM3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
-xsw3 SLOW DCODE3 TRIM3 VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15
-+ ad=0.97 as=0.97 pd=7.3 ps=7.3
-xct0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xct1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xct2 TRIM2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xct3 TRIM3 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
-xg3 SLOW SLOWB VDDI VSS tavio_pulsegen_inv wn=1 wp=2
-xg4 SLOWB TRIGA VDDI VSS tavio_pulsegen_inv wn=1 wp=2
-xg5 SLOW TRIGB VDDI VSS tavio_pulsegen_inv wn=1 wp=2
+xct0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+xct1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xct2 TRIM2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xct3 TRIM3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+
+* pulse end, about 0.6 ns after the trigger
+xe1 EDGE END1 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe2 END1 END2 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe3 END2 END3 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe4 END3 AMPD VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
 
 * alternate the diagonals
 * The injection itself swings the sensed slope for a moment, which would fire
@@ -91,29 +120,30 @@ xh5 HELD_A HELD_B VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
 xena LAST_A HELD_A MASK ENABLE_A VDDI VSS tavio_pulsegen_nor3
 xenb LAST_B HELD_B MASK ENABLE_B VDDI VSS tavio_pulsegen_nor3
 
-* pulse formers
-xformera TRIGA ENABLE_A PA VDDI VSS tavio_pulsegen_former
-xformerb TRIGB ENABLE_B PB VDDI VSS tavio_pulsegen_former
+* gate each diagonal ahead of its edge
+* GO_A goes high once A is enabled and falls back at the pulse end, STOP_B
+* likewise for B, so neither sits in the trigger path.
+xdisa ENABLE_A DISABLE_A VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
+xgoa AMPD DISABLE_A GO_A VDDI VSS tavio_pulsegen_nor2
+xstopb AMPD ENABLE_B STOP_B VDDI VSS tavio_pulsegen_nand2
+
+* output gates
+* A fires on the rising EDGE through a gate and an inverter, B on the falling
+* EDGE through one gate.
+xouta EDGE GO_A PAN VDDI VSS tavio_pulsegen_nand2 wn=3 wp=2
+xinva PAN PA VDDI VSS tavio_pulsegen_inv wn=2 wp=5
+xoutb EDGE STOP_B PB VDDI VSS tavio_pulsegen_nor2 wn=1.5 wp=6
 
 * wiring
 cw_SENSE SENSE VSS 3f
 cw_AMP AMP VSS 2f
-cw_SLOW SLOW VSS 3f
-cw_TRIGA TRIGA VSS 2f
-cw_TRIGB TRIGB VSS 2f
+cw_AMPB AMPB VSS 2f
+cw_EDGE EDGE VSS 3f
+cw_PAN PAN VSS 2f
 cw_PA PA VSS 5f
 cw_PB PB VSS 5f
 
 .ends tavio_pulsegen
-
-* Edge to pulse of about 0.6 ns, gated by the enable
-.subckt tavio_pulsegen_former TRIG ENABLE P VDDI VSS
-xd1 TRIG DEL1 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
-xd2 DEL1 DEL2 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
-xd3 DEL2 TRIGD VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
-xnand TRIG TRIGD ENABLE PN VDDI VSS tavio_pulsegen_nand3
-xout PN P VDDI VSS tavio_pulsegen_inv wn=1 wp=2
-.ends tavio_pulsegen_former
 
 .subckt tavio_pulsegen_inv IN OUT VDDI VSS wn=0.5 wp=1 l=0.15
 xmp OUT IN VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp}
@@ -122,21 +152,28 @@ xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tavio_pulsegen_inv
 
-.subckt tavio_pulsegen_nand2 A B Y VDDI VSS
-xpa Y A VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb Y B VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt tavio_pulsegen_nand2 A B Y VDDI VSS wn=1 wp=1
+xpa Y A VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb Y B VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tavio_pulsegen_nand2
 
-.subckt tavio_pulsegen_nand3 A B C Y VDDI VSS
-xpa Y A VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb Y B VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc Y C VDDI VDDI sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna Y A N1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnb N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-.ends tavio_pulsegen_nand3
+* A is the input next to the output
+.subckt tavio_pulsegen_nor2 A B Y VDDI VSS wn=0.5 wp=2
+xpb P1 B VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa Y A P1 VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tavio_pulsegen_nor2
 
 .subckt tavio_pulsegen_nor3 A B C Y VDDI VSS
 xpa P1 A VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -78,4 +78,11 @@ xpre_low charge_low gate_pre_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad
 xcon_high COILP gate_con_p charge_high VDEC sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 xcon_low COILN gate_con_n charge_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
+* Wiring
+cw_charge_high charge_high VSS 20f
+cw_charge_low charge_low VSS 20f
+cw_gate_con_p gate_con_p VSS 10f
+cw_gate_con_n gate_con_n VSS 10f
+cw_gate_pre_p gate_pre_p VSS 3f
+cw_gate_pre_n gate_pre_n VSS 3f
 .ends tavio_startup

@@ -19,6 +19,8 @@ SMOOTHING = 0.33e-9
 # Ring-down ends when 99% of the tank energy at the enable's fall is gone (amplitude 10%).
 RINGDOWN_AMPLITUDE = 0.1
 STARTUP_SHARE = 0.8
+# A burst whose peak differential swing stays under a quarter of the decap voltage never started.
+LEAST_SWING = 0.25
 # The amplitude at the end is the largest tank voltage in the last 9 ns, which holds a peak of each sign.
 END_WINDOW = 9e-9
 
@@ -33,6 +35,7 @@ class Burst:
     peak_v: float
     t_80: float
     end_v: float
+    v_decap: float
     e_coil: float
     e_decap: float
     e_vdd: float
@@ -40,8 +43,9 @@ class Burst:
 
     @property
     def sustained(self):
-        """Whether the tank still rings at the enable's fall, above a tenth of its peak."""
-        return self.end_v > RINGDOWN_AMPLITUDE * self.peak_v
+        """Whether the burst started and the tank still rings at the enable's fall, above a tenth of its peak."""
+        started = self.peak_v >= LEAST_SWING * self.v_decap
+        return started and self.end_v > RINGDOWN_AMPLITUDE * self.peak_v
 
     @property
     def startup_cycles(self):
@@ -201,6 +205,8 @@ def measure(table, vdd):
     e_decap = integrate(time, table["vdec"] * (table["ilim"] - table["idec"]), t_start, t_end)
     if e_decap <= 0:
         raise WaveformError(f"the decap delivered no energy in the window ({e_decap:.3g} J)")
+    if e_coil > e_decap:
+        raise WaveformError(f"the coil lost more energy than the decap delivered ({e_coil:.3g} J against {e_decap:.3g} J)")
     e_vdd = integrate(time, table["vddp"] * table["ivdd"], t_start, t_end)
 
     # injection timing after start-up
@@ -209,7 +215,8 @@ def measure(table, vdd):
         injection_errors(time, diff, table["gnb"], half, t_80, t_fall, -1)))
     if not len(errors):
         errors = np.array([math.nan])
-    return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, e_coil, e_decap, e_vdd, errors)
+    v_decap = float(np.interp(t_start, time, table["vdec"]))
+    return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd, errors)
 
 
 def report(burst):

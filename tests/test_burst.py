@@ -176,3 +176,20 @@ def test_injection_bump_at_the_peak_does_not_move_it():
     table["coiln"] = table["coiln"] - bump / 2
     measured = burst.measure(table, synthetic.VDD)
     assert measured.inj_err_ns == pytest.approx(expected["inj_err_ns"], abs=0.03)
+
+
+def test_a_tank_that_never_grows_has_no_startup():
+    table, _ = synthetic.burst()
+    middle = (table["coilp"] + table["coiln"]) / 2
+    half = (table["coilp"] - table["coiln"]) / 2
+    table["coilp"] = middle + 0.05 * half
+    table["coiln"] = middle - 0.05 * half
+    measured = burst.measure(table, synthetic.VDD)
+    assert "startup_cycles = failed" in burst.report(measured)
+
+
+def test_more_coil_loss_than_decap_energy_fails():
+    table, _ = synthetic.burst()
+    table["idec"] = table["idec"] / 10
+    with pytest.raises(WaveformError, match="more energy"):
+        burst.measure(table, synthetic.VDD)
