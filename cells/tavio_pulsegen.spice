@@ -19,10 +19,10 @@ xmask LOOP LOOPD MASK VDDI VSS tavio_pulsegen_nand2
 * resistor from COILN adds a term in antiphase with COILP, so the trip comes
 * early by the delay of the chain that follows.
 xcs COILP SENSE sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-* 32 kOhm sets the lead for the short chain that follows, 200 fF only blocks the DC
+* 32 kOhm sets the phase lead for the short chain that follows, 200 fF only blocks the DC
 xrx COILN LEAD VSS sky130_fd_pr__res_high_po w=0.35 l=35
 xcx LEAD SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* about 80 uA at the trip point, so its own delay stays short against the lead
+* about 80 uA at the trip point, so its own delay stays short against the phase lead
 xmn AMP SENSE FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp AMP SENSE HEAD VDDI sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
@@ -47,7 +47,7 @@ xcld SENSE SENSE AMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 * supply switches
 * The long devices keep about 1 uA flowing while LOOP is low, which holds SENSE
-* and the lead cap at their running bias, so the first peak after XING is timed
+* and the phase-lead cap at their running bias, so the first peak after XING is timed
 * right. Cutting the supply instead leaves a 0.9 V step that takes ns to decay.
 xmfoot FOOT LOOP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15
 + ad=3.48 as=3.48 pd=24.58 ps=24.58

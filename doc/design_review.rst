@@ -64,13 +64,15 @@ First review
      - tavio_pulsegen takes its trigger from the tank itself. A resistor-biased inverter behind a small
        coupling capacitor works as a differentiator, whose output crosses its trip point at the tank peak.
        DCODE adds a small offset after it.
-     - burst prints inj_err_ns at every corner; eff_all
+     - burst prints inj_err_ns at every corner. The spread is still 1.25 ns (0.85 ns early at ff_hot,
+       0.39 ns late at ss_cold), so the budget is not met yet (listed as injection_timing)
    * - R7
      - A 30 Ohm bridge needs PMOS gates that cost 8 to 12 pJ a cycle from VDEC, which caps the efficiency
        near 54%.
      - blocks eff_typ
      - The bridge is sized for energy (PMOS about 100 um, NMOS about 340 um on VDDI gates).
-     - eff_typ, eff_stretch; the PMOS width sweep is not built yet (listed as pmos_sweep)
+     - eff_typ and eff_stretch (64.5% at tt); the PMOS width sweep is not built yet (listed as
+       pmos_sweep)
    * - R8
      - A burst bench that starts with the start capacitors charged by the operating point leaves the
        kick's energy out of the decap energy.
@@ -88,7 +90,7 @@ First review
      - With 1.2 pF on each coil node plus pads and bond wires the carrier falls to 108.4 MHz.
      - margin
      - At most 0.8 pF of device and wiring capacitance on each coil node.
-     - main_carrier (schematic with estimated wire loads now, extracted once drawn)
+     - main_carrier, 110.2 MHz at tt on the schematic with estimated wire loads (extracted once drawn)
    * - R11
      - Start capacitors of 5 to 8 pF reach only 20 to 30% of full swing.
      - plan was wrong

@@ -195,10 +195,11 @@ def measure(table, vdd):
     if end_v <= RINGDOWN_AMPLITUDE * peak_v:
         t_end = t_fall
     else:
-        after = (times > t_fall) & (heights <= RINGDOWN_AMPLITUDE * end_v)
-        if not np.any(after):
+        grid_after, tank_after = tank_voltage(time, diff, t_fall, time[-1])
+        above = np.nonzero(np.abs(tank_after) > RINGDOWN_AMPLITUDE * end_v)[0]
+        if not len(grid_after) or len(above) and above[-1] == len(grid_after) - 1:
             raise WaveformError("the run ends before the ring-down has lost 99% of the tank energy")
-        t_end = float(times[after][0])
+        t_end = float(grid_after[above[-1]]) if len(above) else t_fall
 
     # energies in the window
     e_coil = integrate(time, table["vloss"] * table["iloss"], t_start, t_end)

@@ -28,35 +28,35 @@ Sensor Nodes" (Section IV-A), re-designed for SKY130.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted), simulated
-in ngspice by `signoff run signoff/tavio.toml` on commit 609ba7a (the bench folders are
-`build/signoff/tavio/spec/BENCH/CORNER`). The tt column is the typical corner, and the worst column
+in ngspice by `signoff run signoff/tavio.toml` on the commit that added this table (the bench folders
+are `build/signoff/tavio/spec/BENCH/CORNER`). The tt column is the typical corner, and the worst column
 names the corner that set it. Rows marked pending are on the pending list with their reasons.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| startup: enable to 80% of peak | at most 2 cycles | 1.86 | 5.61 at ss_cold | pending |
-| eff_typ: injection efficiency at tt | at least 55% | 64.4% | | met |
+| startup: enable to 80% of peak | at most 2 cycles | 1.87 | 3.68 at ss_cold | pending |
+| eff_typ: injection efficiency at tt | at least 55% | 64.5% | | met |
 | eff_all: efficiency over 8 mismatch samples | at least 45% | 64.2% (worst sample) | | met |
-| eff_corners: efficiency at every corner (own row) | at least 45% | 64.4% | 36.4% at ss_cold | pending |
-| eff_stretch: efficiency at tt, stretch goal | at least 62% | 64.4% | | met |
-| amp_end: amplitude at the end of 800 ns | at least 60% | 86.1% | 56.4% at ss_cold | pending |
-| main_carrier: carrier of the whole circuit | 107.5 to 116.5 MHz | 109.95 MHz | | met |
+| eff_corners: efficiency at every corner (own row) | at least 45% | 64.5% | 54.6% at ss_cold | met |
+| eff_stretch: efficiency at tt, stretch goal | at least 62% | 64.5% | | met |
+| amp_end: amplitude at the end of 800 ns | at least 60% | 87.2% | 73.8% at ss_cold | met |
+| main_carrier: carrier of the whole circuit | 107.5 to 116.5 MHz | 110.2 MHz | | met |
 | wake: power-down release to settled | at most 2 ms | 1.35 ms | 1.73 ms at ss_cold | met |
 | ibat_peak: battery current while refilling | at most 15 µA | 10.1 µA | 14.07 µA at ff_hot | met |
 | ibat_avg: battery current once settled | at most 1 µA | 0.42 µA | 0.46 µA at ss_cold | met |
-| cm_before_pulse: coil common mode before each enable | at most 50 mV | 7.3 mV | 44.5 mV at ff_hot | met |
+| cm_before_pulse: coil common mode before each enable | at most 50 mV | 3.0 mV | 42.9 mV at ff_hot | met |
 | main_bursts: enables giving a full burst | 100% | 50% | 0% at ss_cold and ff_hot | pending |
 | pd_current: power-down current at 70 C | at most 100 nA | 7.3 nA | 8.5 nA at ff_hot | met |
 | pd_vdd_absent: VDD at 0 V, VBAT 4.2 V, 70 C (own row) | at most 100 nA | 0.16 nA | 0.38 nA at ff_hot | met |
 | long_burst_overrun: a 1320 ns enable sets OVERRUN (own row) | never | no | | met |
 | burst_timer: stuck enable to OVERRUN (own row) | 1.4 to 2.6 µs | 1.97 µs | 1.59 µs at ff_hot | met |
-| low_vdec_startup: 1320 ns burst from a drained decap (own row) | at most 2 cycles | 3.93 | no burst at ss_cold | pending |
+| low_vdec_startup: 1320 ns burst from a drained decap (own row) | at most 2 cycles | 2.38 | 6.02 at ss_cold | pending |
 | model_match, avg_power | 10%, 25 µW | | | pending, the model is not built |
 | seq_bench, seq_reset, flow rows | | | | pending, not built |
 
-At tt the burst draws 2.18 nJ from the decap and puts 1.41 nJ into the coil's loss, with a peak
-differential swing of 3.27 V from a 3.6 V decap. The planted fault (the diagonals' gate pulses swapped
-at the drivers) is caught by eff_typ.
+At tt the burst draws 2.16 nJ from the decap and puts 1.39 nJ into the coil's loss, with a peak
+differential swing of 3.30 V from a 3.6 V decap. The planted fault (the diagonals' gate pulses swapped
+at the drivers) is caught by eff_typ, which falls to 3%.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run.

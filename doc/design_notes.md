@@ -47,3 +47,38 @@ The first burst measurement took every local extreme of COILP - COILN as a tank 
 and 0.15 pF pads ring near 3 GHz at each H-bridge edge, which makes small extremes near the zero crossings,
 and the ring-down end was then found 3 ns after the enable fell. The envelope now splits half cycles where
 the voltage leaves a band of 2% of its largest magnitude, and takes one peak in each.
+
+## The PMOS released after the NMOS and pumped the common mode up
+
+With the PMOS gate restored slowly, the PMOS of a diagonal still conducted after its NMOS had let go.
+That pushed the coil common mode up to 2.45 V, and the PMOS drain diodes clipped the high terminal at
+VDEC + 0.6 V every half cycle, which cost about 6.5 pJ a cycle. The NMOS gate is now held about 0.4 ns
+past the end of the pulse, so the NMOS always releases last. Efficiency at tt rose from 55% to 62%.
+
+## A burst pumped the hold capacitor through the coil bias resistors
+
+The common-mode excursion of a burst drove charge into the VCM hold capacitor through the 100 kΩ coil
+bias resistors. VCM moved by several hundred mV and was still 53 mV off 250 µs later at ss_cold. The bias
+resistors are now 500 kΩ each, and the error before the second enable is 7 mV at tt.
+
+## The sequencer's flip-flops missed a clock edge in the ppm bench
+
+At ff_hot the sequencer miscounted (199 to 193) and never raised READY. ngspice had taken one 1.2 ns step
+across a whole clock edge, too coarse for the kit flip-flops' internal nodes, and some of them kept their
+old state. The bench's clock edges are now drawn as 50 ps segments, so ngspice puts a time point on each,
+and the count is right at every corner.
+
+## The injection instant followed the corners
+
+The first trigger had about 1.7 ns of spread from ff_hot (early) to ss_cold (late): a passive phase-lead
+network whose resistor and capacitor move with their own corners, and seven logic stages after the
+preamplifier. The chain after the trigger is now two stages to the pulse and two in the driver, the
+DCODE loads are 2 fF units, and the preamplifier runs at three times the bias. The spread is now about
+1.25 ns, which still misses the ±0.35 ns budget at ss_cold and ff_hot. What remains is mostly the passive
+corners acting on the phase lead.
+
+## The injection error was read against a peak the injection made
+
+The first injection-timing measurement took the nearest local extreme of the coil voltage as the tank
+peak. A late injection clamps the waveform and makes an extreme of its own, so a 1 ns late injection read
+as on time. The peak is now placed midway between the zero crossings around it.
