@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError, crossings, first_crossing, integrate, peaks, read_table
+from .waveform import WaveformError, crossings, first_crossing, integrate, read_table
 
 COLUMNS = ("coilp", "coiln", "vdec", "idec", "ilim", "iloss", "vloss", "vddp", "ivdd", "ppm_en", "start", "gna", "gnb")
 

@@ -67,30 +67,6 @@ def first_crossing(time, signal, level, rising=True, after=-math.inf, what="sign
     return float(found[0])
 
 
-def peaks(time, signal, start, stop, sign=1):
-    """Local extremes of a sampled oscillation between two times.
-
-    Times are refined by a parabola through three samples; heights are the samples themselves, since a
-    parabola overshoots where the amplitude steps.
-    """
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if len(inside) < 3:
-        return np.array([]), np.array([])
-    value = sign * signal[inside]
-    middle = np.nonzero((value[1:-1] > value[:-2]) & (value[1:-1] >= value[2:]))[0] + 1
-    times, heights = [], []
-    for place in middle:
-        left, centre, right = value[place - 1], value[place], value[place + 1]
-        t0, t1, t2 = time[inside[place - 1]], time[inside[place]], time[inside[place + 1]]
-        denominator = left - 2 * centre + right
-        offset = 0.5 * (left - right) / denominator if denominator else 0.0
-        offset = min(max(offset, -0.5), 0.5)
-        step = (t2 - t0) / 2
-        times.append(t1 + offset * step)
-        heights.append(sign * centre)
-    return np.array(times), np.array(heights)
-
-
 def integrate(time, signal, start, stop):
     """Trapezoidal integral of a sampled signal between two times."""
     if stop <= start:
