@@ -65,7 +65,7 @@ resistors are now 500 kΩ each, and the error before the second enable is 7 mV a
 
 At ff_hot the sequencer miscounted (199 to 193) and never raised READY. ngspice had taken one 1.2 ns step
 across a whole clock edge, too coarse for the kit flip-flops' internal nodes, and some of them kept their
-old state. The bench's clock edges are now drawn as 50 ps segments, so ngspice puts a time point on each,
+old state. The bench's clock edges are now drawn as 100 ps segments, so ngspice puts a time point on each,
 and the count is right at every corner.
 
 ## The injection instant followed the corners
