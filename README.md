@@ -31,8 +31,9 @@ Every figure below is from the schematic (no block is drawn yet, so nothing is e
 in ngspice by `signoff run signoff/tavio.toml` on the commit that added this table (the bench folders
 are `build/signoff/tavio/spec/BENCH/CORNER`). The tt column is the typical corner, and the worst column
 names the corner that set it. Rows marked pending are on the pending list with their reasons. The ppm
-rows at tt were taken again after the packet bench moved to ngspice's default tolerance: the same
-figures, except that main_bursts fell from 50% to 0% (both bursts now start in 2.42 and 2.44 cycles).
+rows were taken again at every corner after the packet bench moved to ngspice's default tolerance:
+the same figures within 1 mV and 0.01 µA, except main_bursts (0% at tt, where both bursts now start in
+2.42 and 2.44 cycles, and 50% at ff_hot).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -47,7 +48,7 @@ figures, except that main_bursts fell from 50% to 0% (both bursts now start in 2
 | ibat_peak: battery current while refilling | at most 15 µA | 10.1 µA | 14.07 µA at ff_hot | met |
 | ibat_avg: battery current once settled | at most 1 µA | 0.42 µA | 0.46 µA at ss_cold | met |
 | cm_before_pulse: coil common mode before each enable | at most 50 mV | 3.0 mV | 42.9 mV at ff_hot | met |
-| main_bursts: enables giving a full burst | 100% | 0% | 0% at every corner | pending |
+| main_bursts: enables giving a full burst | 100% | 0% | 0% at tt and ss_cold, 50% at ff_hot | pending |
 | pd_current: power-down current at 70 C | at most 100 nA | 7.3 nA | 8.5 nA at ff_hot | met |
 | pd_vdd_absent: VDD at 0 V, VBAT 4.2 V, 70 C (own row) | at most 100 nA | 0.16 nA | 0.38 nA at ff_hot | met |
 | long_burst_overrun: a 1320 ns enable sets OVERRUN (own row) | never | no | | met |

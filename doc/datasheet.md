@@ -65,7 +65,7 @@ low, VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
 | Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.59 µs | at least 1.4 µs |
 
 The wake-up, battery-current and common-mode figures come from the packet bench at reltol 1e-4. The
-bench now runs at ngspice's default tolerance, which gave the same figures at tt.
+bench now runs at ngspice's default tolerance, which gave the same figures at every corner.
 Start-up at ss_cold misses its limit, because the injection instant does not yet track the tank over
 process and temperature, and the ff_hot start-up has little margin (see the pending list).
 The plot below shows the tt burst: the whole burst, its first 50 ns with the NMOS gate pulses of the two
