@@ -8,6 +8,7 @@
 varm arm_source 0 pwl(0 0 23.7n 0 23.9n {vdd})
 vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 861.3n {vdd} 861.5n 0)
 
-.tran 10p 1.1u 0 10p
+.options klu
+.tran 10p 1.1u 0 25p
 .include $ROOT/benches/burst_record.spice
 .end

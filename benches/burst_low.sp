@@ -11,6 +11,7 @@ vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0)
 * A packet of 1320 ns bursts leaves the decap near 77% of the battery while VCM stays at half of it
 .ic v(xcore.vdec)={0.77*vbat}
 
-.tran 10p 1.65u 0 10p
+.options klu
+.tran 10p 1.65u 0 25p
 .include $ROOT/benches/burst_record.spice
 .end

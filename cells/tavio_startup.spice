@@ -67,16 +67,9 @@ xinv_pre_p_p gate_pre_p pre_hv VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 xcap_high charge_high VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 xcap_low charge_low VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
-* Precharge switches
-* C2 recharges within about 100 ns, far shorter than the burst spacing.
-xpre_high charge_high gate_pre_p VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpre_low charge_low gate_pre_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Connect switches
-* Both switches together stay near 40 ohm so the charge moves within about 0.2 ns, well inside the
-* first quarter period. The coil side takes the inner diffusion stripes to keep its load small.
-xcon_high COILP gate_con_p charge_high VDEC sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xcon_low COILN gate_con_n charge_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Precharge and connect switches
+xswitches COILP COILN charge_high charge_low gate_pre_p gate_pre_n gate_con_p gate_con_n VDEC VSS
++ tavio_start_switches
 
 * Wiring
 cw_charge_high charge_high VSS 20f
