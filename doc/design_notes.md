@@ -82,3 +82,49 @@ corners acting on the phase lead.
 The first injection-timing measurement took the nearest local extreme of the coil voltage as the tank
 peak. A late injection clamps the waveform and makes an extreme of its own, so a 1 ns late injection read
 as on time. The peak is now placed midway between the zero crossings around it.
+
+## The DCODE units shared one block cap and leaked into SENSE
+
+The first phase-trim network took the leading share of COILN through one block cap into a node that fed
+all four code units. The units steered into SENSE and those dumped to VSS then formed a DC path from SENSE
+to ground, and about 12 µA moved the preamplifier off its trip point. A fired 1 ns late and B 0.8 ns early.
+Each unit now has its own block cap, so no unit carries DC.
+
+## A short pulse never opened the PMOS restore window
+
+The restore window was the end of P ANDed with a copy of P delayed by four slow inverters. A 0.5 ns pulse
+did not get through that chain, so B's PMOS gate stayed low for 7 ns, until A's keeper lifted it. The
+window now comes from a skewed inverter that follows P up at once and lets go about 1 ns after P, whatever
+the width of P.
+
+## The PMOS-off detector read nothing at ss_cold
+
+The first detector lifted a VDDI node through a thick cascode with its gate at VDDI. That node rises only
+to VDDI less a thick threshold, 0.65 V at ss_cold, and even a low-threshold NMOS did not read it. REPLICA
+now swings the full VDEC range into a thick inverter on VDEC, and a thick inverter on VDDI brings the
+result down. The sink that discharges REPLICA is switched by the end of P, so it draws from VDEC only until
+the PMOS lets go.
+
+## The open-loop pulse fired before the connect switches closed
+
+Taken from the VDDI connect phase, the open-loop pulse of A came 1.5 ns before the charge started to move
+at tt, because the phase still has to cross the shifter and the 160 µm switch gate. A thick NMOS on the
+connect switch's own gate now reports the connect edge (CONNECTED).
+
+## A port named CON shorted the connect phase
+
+The first connect-edge port was called CON, and ngspice joined it to the internal con net, whose name
+differs only in case. Two drivers fought, the connect switches never closed and no burst started at
+ss_cold. The port is now CONNECTED.
+
+## The injection flipped EDGE and fired the next diagonal early
+
+The injection kicks SENSE through the sense caps and can hold EDGE in the wrong state for 2 to 3 ns. With
+a level-sensitive start, the diagonal whose hold-off ended in that time fired at once, 1.4 ns before its
+peak. Each diagonal may now start only within about 0.8 ns of its own edge of EDGE.
+
+## EDGE drew crowbar current between bursts
+
+While LOOP is low, EDGE sits near mid-rail on the starved rails, and the inverters and NAND gates it drove
+drew 120 µA from VDDI at ff_hot. Every gate on EDGE now also takes LOOP, and the pulse generator and
+drivers draw 0.4 µA between bursts at tt.
