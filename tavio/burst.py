@@ -1,4 +1,4 @@
-"""Burst figures: start-up, injection efficiency, amplitude droop, carrier and injection timing."""
+"""Burst figures"""
 
 import math
 import os
@@ -39,7 +39,14 @@ class Burst:
     e_coil: float
     e_decap: float
     e_vdd: float
-    inj_errors: np.ndarray
+    inj_a: np.ndarray
+    inj_b: np.ndarray
+    inj_open: np.ndarray
+    width_a: np.ndarray
+    width_b: np.ndarray
+    extra_pulses: int
+    rail_below_v: float
+    rail_above_v: float
 
     @property
     def sustained(self):
@@ -60,14 +67,24 @@ class Burst:
         return 100 * self.end_v / self.peak_v
 
     @property
+    def inj_errors(self):
+        return np.concatenate((self.inj_a, self.inj_b))
+
+    @property
     def inj_err_ns(self):
-        return float(np.median(self.inj_errors)) * 1e9
+        return median_ns(self.inj_errors)
 
     @property
     def inj_err_worst_ns(self):
-        if np.isnan(self.inj_errors).all():
-            return math.nan
-        return worst(self.inj_errors) * 1e9
+        return worst(self.inj_errors) * 1e9 if len(self.inj_errors) else math.nan
+
+    @property
+    def rail_excursion_v(self):
+        return max(self.rail_below_v, self.rail_above_v)
+
+
+def median_ns(values):
+    return float(np.median(values)) * 1e9 if len(values) else math.nan
 
 
 def worst(values):
@@ -135,22 +152,27 @@ def carrier(time, diff, start, stop):
     return (len(turns) - 1) / (2 * (turns[-1] - turns[0]))
 
 
+def zero_crossings(time, diff, start, stop):
+    """The zero crossing that ends each half cycle, placed exactly rather than at the hysteresis band."""
+    grid, tank = tank_voltage(time, diff, start, stop)
+    turns, _, _ = half_cycles(time, diff, start, stop)
+    if len(grid) < 3 or not len(turns):
+        return np.array([])
+    zeros = np.sort(np.concatenate((crossings(grid, tank, 0.0, True), crossings(grid, tank, 0.0, False))))
+    return np.array([zeros[zeros <= turn][-1] for turn in turns if np.any(zeros <= turn)])
+
+
 def tank_peaks(time, diff, start, stop, sign):
     """Tank peaks of one polarity, each taken midway between the zero crossings around it.
 
     The injection clamps the waveform near the peak and can make a local extreme of its own,
     so the peak is placed from the zero crossings, which the injection hardly moves.
     """
-    grid, tank = tank_voltage(time, diff, start, stop)
-    if len(grid) < 3:
+    ends = zero_crossings(time, diff, start, stop)
+    if len(ends) < 2:
         return np.array([])
-    zeros = np.sort(np.concatenate((crossings(grid, tank, 0.0, True), crossings(grid, tank, 0.0, False))))
-    # keep the zero crossing that ends each half cycle, so ringing near zero adds none
-    turns, _, _ = half_cycles(time, diff, start, stop)
-    if len(turns) < 2:
-        return np.array([])
-    ends = np.array([zeros[zeros <= turn][-1] for turn in turns if np.any(zeros <= turn)])
     middles = (ends[:-1] + ends[1:]) / 2
+    grid, tank = tank_voltage(time, diff, start, stop)
     level = np.interp(middles, grid, tank)
     return middles[sign * level > 0]
 
@@ -164,6 +186,46 @@ def injection_errors(time, diff, gate, threshold, start, stop, sign):
         return np.array([])
     nearest = peak_times[np.argmin(np.abs(edges[:, None] - peak_times[None, :]), axis=1)]
     return edges - nearest
+
+
+def growth(time, diff, begin, fall):
+    """Peak tank voltage up to the enable's fall, and the time the tank first reaches 80% of it.
+
+    The packet measurement takes its start-up from here too, so both benches use one yardstick.
+    """
+    times, heights = envelope(time, diff, begin, fall)
+    if not len(times):
+        raise WaveformError("no tank peak between the start and the enable's fall")
+    peak_v = float(np.max(heights))
+    grid, tank = tank_voltage(time, diff, begin, fall)
+    t_80 = first_crossing(grid, np.abs(tank), STARTUP_SHARE * peak_v, True, what="|COILP-COILN|")
+    return peak_v, t_80
+
+
+def pulses(time, gate, threshold, start, stop):
+    """Rising and falling edges of each gate pulse that starts inside a window."""
+    rises = crossings(time, gate, threshold, True)
+    falls = crossings(time, gate, threshold, False)
+    rises = rises[(rises > start) & (rises < stop)]
+    ends = np.array([falls[falls > rise][0] if np.any(falls > rise) else math.nan for rise in rises])
+    return rises, ends
+
+
+def extra_pulse_count(turns, edges):
+    """Pulses beyond one in each tank half cycle; the half cycles are split at the zero crossings."""
+    if not len(edges):
+        return 0
+    bounds = np.concatenate(([-math.inf], turns, [math.inf]))
+    counts = np.histogram(edges, bounds)[0]
+    return int(np.sum(np.maximum(counts - 1, 0)))
+
+
+def rail_excursion(table, start, stop):
+    """How far either coil terminal goes below VSS and above VDEC inside a window."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    terminals = np.concatenate((table["coilp"][inside], table["coiln"][inside]))
+    over_vdec = terminals - np.tile(table["vdec"][inside], 2)
+    return max(0.0, -float(terminals.min())), max(0.0, float(over_vdec.max()))
 
 
 def measure(table, vdd):
@@ -182,14 +244,9 @@ def measure(table, vdd):
         f_hz = math.nan
 
     # amplitude envelope
-    times, heights = envelope(time, diff, t_start, time[-1])
-    during = times <= t_fall
-    if not np.any(during):
-        raise WaveformError("no tank peak between START and the enable's fall")
-    peak_v = float(np.max(heights[during]))
+    peak_v, t_80 = growth(time, diff, t_start, t_fall)
     grid, tank = tank_voltage(time, diff, t_start, t_fall)
     end_v = float(np.max(np.abs(tank[grid >= t_fall - END_WINDOW])))
-    t_80 = first_crossing(grid, np.abs(tank), STARTUP_SHARE * peak_v, True, what="|COILP-COILN|")
 
     # ring-down end; a tank that is already quiet at the fall closes the window there
     if end_v <= RINGDOWN_AMPLITUDE * peak_v:
@@ -210,14 +267,29 @@ def measure(table, vdd):
         raise WaveformError(f"the coil lost more energy than the decap delivered ({e_coil:.3g} J against {e_decap:.3g} J)")
     e_vdd = integrate(time, table["vddp"] * table["ivdd"], t_start, t_end)
 
-    # injection timing after start-up
-    errors = np.concatenate((
-        injection_errors(time, diff, table["gna"], half, t_80, t_fall, 1),
-        injection_errors(time, diff, table["gnb"], half, t_80, t_fall, -1)))
-    if not len(errors):
-        errors = np.array([math.nan])
+    # injection pulses; before the first zero crossing they are open loop
+    turns = zero_crossings(time, diff, t_start, t_end)
+    first_zero = turns[0] if len(turns) else t_fall
+    rises_a, ends_a = pulses(time, table["gna"], half, t_start, t_fall)
+    rises_b, ends_b = pulses(time, table["gnb"], half, t_start, t_fall)
+    edges = np.sort(np.concatenate((rises_a, rises_b)))
+    extra = extra_pulse_count(turns, edges)
+
+    # timing of the tank-triggered pulses against the peaks, start-up included
+    inj_a = injection_errors(time, diff, table["gna"], half, first_zero, t_fall, 1)
+    inj_b = injection_errors(time, diff, table["gnb"], half, first_zero, t_fall, -1)
+
+    # open-loop pulses against the kick's peak, a quarter period before the first zero crossing
+    opened = edges[edges < first_zero]
+    inj_open = opened - (first_zero - 0.25 / f_hz) if len(turns) and not math.isnan(f_hz) else np.array([])
+
+    triggered_a, triggered_b = rises_a >= first_zero, rises_b >= first_zero
+    width_a = (ends_a - rises_a)[triggered_a]
+    width_b = (ends_b - rises_b)[triggered_b]
+    rail_below_v, rail_above_v = rail_excursion(table, t_start, t_end)
     v_decap = float(np.interp(t_start, time, table["vdec"]))
-    return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd, errors)
+    return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd,
+                 inj_a, inj_b, inj_open, width_a, width_b, extra, rail_below_v, rail_above_v)
 
 
 def report(burst):
@@ -229,6 +301,16 @@ def report(burst):
         ("f_mhz", burst.f_hz / 1e6 if burst.sustained else math.nan, 4),
         ("inj_err_ns", burst.inj_err_ns, 4),
         ("inj_err_worst_ns", burst.inj_err_worst_ns, 4),
+        ("inj_err_a_ns", median_ns(burst.inj_a), 4),
+        ("inj_err_b_ns", median_ns(burst.inj_b), 4),
+        ("inj_open_ns", worst(burst.inj_open) * 1e9 if len(burst.inj_open) else math.nan, 4),
+        ("open_pulses", len(burst.inj_open), 0),
+        ("width_a_ns", median_ns(burst.width_a), 4),
+        ("width_b_ns", median_ns(burst.width_b), 4),
+        ("extra_pulses", burst.extra_pulses, 0),
+        ("rail_below_v", burst.rail_below_v, 4),
+        ("rail_above_v", burst.rail_above_v, 4),
+        ("rail_excursion_v", burst.rail_excursion_v, 4),
         ("peak_diff_v", burst.peak_v, 4),
         ("e_coil_nj", burst.e_coil * 1e9, 5),
         ("e_decap_nj", burst.e_decap * 1e9, 5),
@@ -242,7 +324,10 @@ def report(burst):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("burst: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         print(f"reading {folder / 'burst.txt'}", file=sys.stderr)
         print(report(measure(read_table(folder / "burst.txt", COLUMNS), vdd)))

@@ -1,4 +1,4 @@
-"""Packet figures: wake-up, battery current, coil common mode and burst yield."""
+"""Packet figures"""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .burst import carrier, envelope
+from . import burst
 from .waveform import WaveformError, crossings, first_crossing, read_table
 
 COLUMNS = ("vbat_pin", "vdec", "coilp", "coiln", "ibat", "pd", "ppm_en", "ready")
@@ -16,10 +16,7 @@ CM_WINDOW = 0.05
 CM_LEAD = 100e-9
 READY_SPAN = 300e-6
 STARTUP_CYCLES = 2.0
-STARTUP_SHARE = 0.8
 HOLD_SHARE = 0.5
-# A burst whose peak differential swing is under half the battery is no burst.
-LEAST_SWING = 0.5
 
 
 def common_mode(table):
@@ -54,6 +51,8 @@ def wake_time(table, vdd, first_enable):
     release = first_crossing(time, table["pd"], vdd / 2, False, what="PD")
     before = time < first_enable
     good = settled(table)[before]
+    if good[np.searchsorted(time, release)]:
+        raise WaveformError("the macro is already settled at PD release, so the run shows no wake-up")
     if not good[-1]:
         raise WaveformError("the decap and common mode are not settled at the first enable")
     bad = np.nonzero(~good)[0]
@@ -84,24 +83,28 @@ def battery_average(table, vdd, first_enable):
     return float(np.trapezoid(table["ibat"][inside], grid) / (grid[-1] - grid[0]))
 
 
-def burst_ok(table, rise, fall):
-    """An enable counts when the tank reaches 80% of its peak within 2 cycles and stays above half of it."""
+def startup(table, rise, fall):
+    """Start-up in carrier cycles and the peak of one burst, with the burst bench's own yardstick."""
     time = table["time"]
     diff = table["coilp"] - table["coiln"]
-    times, heights = envelope(time, diff, rise, fall)
-    if len(times) < 8:
-        return False
-    peak = heights.max()
-    if peak < LEAST_SWING * float(np.interp(rise, time, table["vbat_pin"])):
-        return False
+    peak, t_80 = burst.growth(time, diff, rise, fall)
+    f_hz = burst.carrier(time, diff, rise + (fall - rise) / 2, fall)
+    return (t_80 - rise) * f_hz, peak, t_80
+
+
+def burst_ok(table, rise, fall):
+    """An enable counts when the tank reaches 80% of its peak within 2 cycles and stays above half of it."""
     try:
-        period = 1 / carrier(time, diff, rise, fall)
+        cycles, peak, t_80 = startup(table, rise, fall)
     except WaveformError:
         return False
-    grown = times[heights >= STARTUP_SHARE * peak][0]
-    if grown - rise > STARTUP_CYCLES * period:
+    time = table["time"]
+    if peak < burst.LEAST_SWING * float(np.interp(rise, time, table["vdec"])):
         return False
-    return bool(np.all(heights[times >= grown] >= HOLD_SHARE * peak))
+    if cycles > STARTUP_CYCLES:
+        return False
+    times, heights = burst.envelope(time, table["coilp"] - table["coiln"], rise, fall)
+    return bool(np.all(heights[times >= t_80] >= HOLD_SHARE * peak))
 
 
 def figures(table, vdd):
@@ -115,7 +118,8 @@ def figures(table, vdd):
         ("ibat_avg_ua", 1e6, lambda: battery_average(table, vdd, first)),
         ("cm_err_mv", 1e3, lambda: worst_magnitude(cm_errors(table, pairs))),
         ("burst_yield_pct", 100, lambda: sum(burst_ok(table, *pair) for pair in pairs) / len(pairs)),
-    ):
+    ) + tuple((f"startup_{number}_cycles", 1, lambda pair=pair: startup(table, *pair)[0])
+              for number, pair in enumerate(pairs, start=1)):
         try:
             found[name] = take() * scale
         except WaveformError as error:
@@ -126,7 +130,10 @@ def figures(table, vdd):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("ppm: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         print(f"reading {folder / 'ppm.txt'}", file=sys.stderr)
         found = figures(read_table(folder / "ppm.txt", COLUMNS), vdd)

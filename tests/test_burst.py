@@ -46,15 +46,67 @@ def test_carrier(known):
     assert measured.f_hz / 1e6 == pytest.approx(expected["f_mhz"], rel=0.001)
 
 
-def test_injection_error_sign(known):
+def test_injection_error_sign_per_diagonal(known):
     measured, expected = known
-    assert measured.inj_err_ns == pytest.approx(expected["inj_err_ns"], abs=0.02)
+    assert burst.median_ns(measured.inj_a) == pytest.approx(expected["inj_err_a_ns"], abs=0.02)
+    assert burst.median_ns(measured.inj_b) == pytest.approx(expected["inj_err_b_ns"], abs=0.02)
+
+
+def test_pulse_widths_per_diagonal(known):
+    measured, _ = known
+    assert burst.median_ns(measured.width_a) == pytest.approx(synthetic.WIDTH_A * 1e9, abs=0.02)
+    assert burst.median_ns(measured.width_b) == pytest.approx(synthetic.WIDTH_B * 1e9, abs=0.02)
+
+
+def test_clean_burst_has_no_extra_pulse_and_no_open_loop_pulse(known):
+    measured, _ = known
+    assert measured.extra_pulses == 0
+    assert len(measured.inj_open) == 0
+    assert measured.rail_below_v == 0
+    assert measured.rail_above_v == pytest.approx(1.8 + synthetic.A0 / 2 - synthetic.V_DECAP, abs=1e-3)
+
+
+@pytest.mark.parametrize("gate, repeats", [("gna", 1), ("gnb", 1), ("gna", 2), ("gnb", 3)])
+def test_chatter_counts_each_extra_pulse(gate, repeats):
+    table, _ = synthetic.burst()
+    time = table["time"]
+    first = synthetic.T_START + 5 * synthetic.PERIOD + (0 if gate == "gna" else synthetic.PERIOD / 2)
+    for repeat in range(repeats):
+        table[gate] = table[gate] + synthetic.VDD * synthetic.pulse(time, first + (repeat + 1) * 1.1e-9, 0.3e-9)
+    assert burst.measure(table, synthetic.VDD).extra_pulses == repeats
+
+
+def test_open_loop_pulse_is_scored_apart():
+    table, _ = synthetic.burst()
+    table["gna"] = table["gna"] + synthetic.VDD * synthetic.pulse(table["time"], synthetic.T_START + 0.3e-9, 0.6e-9)
+    measured = burst.measure(table, synthetic.VDD)
+    assert len(measured.inj_open) == 1
+    assert measured.inj_open[0] * 1e9 == pytest.approx(0.3, abs=0.03)
+    assert measured.inj_err_worst_ns == pytest.approx(synthetic.ERROR_A * 1e9, abs=0.02)
+    assert measured.extra_pulses == 0
+
+
+@pytest.mark.parametrize("high, low, below, above", [
+    ("coilp", "coiln", 0.25, 0.4), ("coiln", "coilp", 0.25, 0.4),
+    ("coilp", "coiln", 0.4, 0.25), ("coiln", "coilp", 0.4, 0.25)])
+def test_rail_excursion_of_either_terminal(high, low, below, above):
+    table, _ = synthetic.burst()
+    time = table["time"]
+    spike = synthetic.pulse(time, 300e-9, 0.2e-9, 1e-12)
+    table[high] = np.where(spike > 0.5, table["vdec"] + above, table[high])
+    spike = synthetic.pulse(time, 400e-9, 0.2e-9, 1e-12)
+    table[low] = np.where(spike > 0.5, -below, table[low])
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.rail_above_v == pytest.approx(above, abs=1e-6)
+    assert measured.rail_below_v == pytest.approx(below, abs=1e-6)
+    assert measured.rail_excursion_v == pytest.approx(max(below, above), abs=1e-6)
 
 
 def test_swapped_gates_show_half_a_period_of_error():
     table, _ = synthetic.burst(swap_gates=True)
     measured = burst.measure(table, synthetic.VDD)
-    assert abs(measured.inj_err_ns) > 0.4 * synthetic.PERIOD * 1e9
+    assert abs(burst.median_ns(measured.inj_a)) > 0.4 * synthetic.PERIOD * 1e9
+    assert abs(burst.median_ns(measured.inj_b)) > 0.4 * synthetic.PERIOD * 1e9
 
 
 @pytest.mark.parametrize("errors, picked", [((0.5e-9, -0.6e-9), -0.6), ((-0.6e-9, 0.5e-9), -0.6),
@@ -100,6 +152,13 @@ def test_reversed_decap_current_fails():
 
 
 def test_missing_file_fails(tmp_path):
+    assert burst.main([str(tmp_path)]) == 1
+
+
+def test_main_needs_the_logic_supply(tmp_path, monkeypatch):
+    table, _ = synthetic.burst()
+    synthetic.write(table, tmp_path / "burst.txt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert burst.main([str(tmp_path)]) == 1
 
 
@@ -175,7 +234,8 @@ def test_injection_bump_at_the_peak_does_not_move_it():
     table["coilp"] = table["coilp"] + bump / 2
     table["coiln"] = table["coiln"] - bump / 2
     measured = burst.measure(table, synthetic.VDD)
-    assert measured.inj_err_ns == pytest.approx(expected["inj_err_ns"], abs=0.03)
+    assert burst.median_ns(measured.inj_a) == pytest.approx(expected["inj_err_a_ns"], abs=0.03)
+    assert burst.median_ns(measured.inj_b) == pytest.approx(expected["inj_err_b_ns"], abs=0.03)
 
 
 def test_a_tank_that_never_grows_has_no_startup():

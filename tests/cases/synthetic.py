@@ -19,7 +19,9 @@ I_LIMIT = 10e-6
 V_DECAP = 3.3
 I_VDD = 1e-3
 ERROR_A = 0.2e-9
-ERROR_B = 0.2e-9
+ERROR_B = -0.1e-9
+WIDTH_A = 0.6e-9
+WIDTH_B = 0.5e-9
 
 
 def edge(time, at, rise=100e-12):
@@ -73,8 +75,8 @@ def burst(step=20e-12, stop=1.05e-6, extra_errors=(), swap_gates=False):
     errors_b = np.full(len(negative), ERROR_B)
     for place, error in enumerate(extra_errors):
         errors_a[10 + 7 * place] = error
-    gna = sum(VDD * pulse(time, t + e, 0.6e-9) for t, e in zip(positive, errors_a))
-    gnb = sum(VDD * pulse(time, t + e, 0.6e-9) for t, e in zip(negative, errors_b))
+    gna = sum(VDD * pulse(time, t + e, WIDTH_A) for t, e in zip(positive, errors_a))
+    gnb = sum(VDD * pulse(time, t + e, WIDTH_B) for t, e in zip(negative, errors_b))
     if swap_gates:
         gna, gnb = gnb, gna
 
@@ -86,7 +88,8 @@ def burst(step=20e-12, stop=1.05e-6, extra_errors=(), swap_gates=False):
         "eff_pct": 100 * e_coil / e_decap,
         "amp_end_pct": 80.0,
         "f_mhz": F / 1e6,
-        "inj_err_ns": ERROR_A * 1e9,
+        "inj_err_a_ns": ERROR_A * 1e9,
+        "inj_err_b_ns": ERROR_B * 1e9,
         "t_end": t_end,
         "e_vdd": VDD * I_VDD * (T_FALL - T_START),
     }
@@ -110,8 +113,15 @@ R_CHARGE = 360e3
 I_SETTLED = 0.4e-6
 
 
-def packet(cm_offsets=(0.012, -0.020), grows=(True, True), gap=250e-6):
-    """A wake-up from an empty decap and two bursts, and the figures it must give."""
+def packet(cm_offsets=(0.012, -0.020), cm_windows=((-3e-6, 1e-6), (-3e-6, 1e-6)), grow_cycles=(1.8, 1.8),
+           end_shares=(0.9, 0.9), swings=(3.0, 3.0), widths=(800e-9, 150e-9), gap=250e-6):
+    """A wake-up from an empty decap and two bursts, and the figures it must give.
+
+    Each burst kicks the tank to half its swing 2 ns after the enable and steps to full swing on a
+    tank peak exactly grow_cycles carrier periods after the enable. It then droops linearly to
+    end_shares of its swing at the enable's fall. The common mode moves by cm_offsets inside
+    cm_windows, given against each enable.
+    """
     t_ready = T_RELEASE + 1.9e-3
     rises = [t_ready + 300e-6 + 1.37e-6, t_ready + 300e-6 + 1.37e-6 + gap]
     coarse = np.arange(0, rises[-1] + 5e-6, 0.5e-6)
@@ -122,31 +132,36 @@ def packet(cm_offsets=(0.012, -0.020), grows=(True, True), gap=250e-6):
     vdec = np.where(time < T_RELEASE, 0.0, vdec)
     since_divider = np.clip(time - T_RELEASE - 100e-6, 0, None)
     middle = VBAT / 2 * (1 - np.exp(-since_divider / TAU_CM))
-    for rise, offset in zip(rises, cm_offsets):
-        middle = middle + offset * pulse(time, rise - 3e-6, 4e-6, 1e-6)
+    for rise, offset, (begin, end) in zip(rises, cm_offsets, cm_windows):
+        middle = middle + offset * pulse(time, rise + begin, end - begin, 10e-9)
     ibat = np.where(time < T_RELEASE, 0.0, (VBAT - vdec) / R_CHARGE + I_SETTLED)
     pd = VDD * (1 - edge(time, T_RELEASE))
     ready = VDD * edge(time, t_ready)
-    ppm_en = sum(VDD * pulse(time, rise, 800e-9) for rise in rises)
+    ppm_en = sum(VDD * pulse(time, rise, width) for rise, width in zip(rises, widths))
     diff = np.zeros_like(time)
-    for rise, grows_fast in zip(rises, grows):
-        wave = np.cos(2 * np.pi * F * (time - rise - 2e-9))
-        if grows_fast:
-            level = np.where(time < rise + 2e-9 + PERIOD, 0.3, 1.0)
-        else:
-            level = np.where(time < rise + 2e-9 + 4 * PERIOD, 0.3, 1.0)
-        inside = (time > rise + 2e-9) & (time < rise + 800e-9)
-        diff = diff + np.where(inside, 3.0 * level * wave, 0.0)
+    for rise, width, grow, share, swing in zip(rises, widths, grow_cycles, end_shares, swings):
+        # peaks fall at 0.3 + k/2 periods after the enable
+        wave = np.cos(2 * np.pi * F * (time - rise) - 0.6 * np.pi)
+        grown = rise + grow * PERIOD
+        fall = rise + width
+        droop = 1 - (1 - share) * np.clip((time - grown) / (fall - grown), 0, 1)
+        level = np.where(time < grown, 0.5, droop)
+        inside = (time > rise + 2e-9) & (time < fall)
+        diff = diff + np.where(inside, swing * level * wave, 0.0)
     table = {"time": time, "vbat_pin": np.full_like(time, VBAT), "vdec": vdec,
              "coilp": middle + diff / 2, "coiln": middle - diff / 2, "ibat": ibat, "pd": pd,
              "ppm_en": ppm_en, "ready": ready}
+    sampled = [offset if begin <= -100e-9 <= end else 0.0 for offset, (begin, end) in zip(cm_offsets, cm_windows)]
+    full = [grow <= 2.0 and share >= 0.5 and swing >= 0.25 * VBAT
+            for grow, share, swing in zip(grow_cycles, end_shares, swings)]
     expected = {
         "wake_ms": TAU_DECAP * np.log(1 / DECAP_SETTLE) * 1e3,
         "ibat_peak_ua": VBAT / R_CHARGE * 1e6 + I_SETTLED * 1e6,
-        "cm_err_mv": max(abs(value) for value in cm_offsets) * 1e3,
+        "cm_err_mv": max(abs(value) for value in sampled) * 1e3,
         "ibat_avg_ua": 1e6 * (I_SETTLED + VBAT / R_CHARGE * TAU_DECAP / 300e-6
                               * (np.exp(-(rises[0] - 300e-6 - T_RELEASE) / TAU_DECAP) - np.exp(-(rises[0] - T_RELEASE) / TAU_DECAP))),
-        "burst_yield_pct": 100 * sum(grows) / len(grows),
+        "burst_yield_pct": 100 * sum(full) / len(full),
+        "startup_cycles": grow_cycles,
     }
     return table, expected
 
