@@ -13,6 +13,7 @@ vppm ppm_source 0 0
 .tran 10n 62.5u
 
 .control
+save i(vbat) i(vdd)
 run
 meas tran ibat_avg avg i(vbat) from=22.5u to=62.5u
 meas tran idd_avg avg i(vdd) from=22.5u to=62.5u

@@ -4,11 +4,13 @@
 .include $ROOT/benches/coil.spice
 .include $ROOT/benches/ready.spice
 
-* a 1320 ns enable, ARM low and high again, then an enable held for 5 us
+* a 1320 ns enable, ARM low and high again, then an enable that never falls
 varm arm_source 0 pwl(0 0 23.7n 0 23.9n {vdd} 1.6u {vdd} 1.6002u 0 1.7u 0 1.7002u {vdd})
-vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0 1.8u 0 1.8002u {vdd} 6.8u {vdd} 6.8002u 0)
+vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0 1.8u 0 1.8002u {vdd})
 
-.tran 50p 7u 0 50p
+* stop 3 us after the stuck enable, past the longest timer the row allows
+.options klu
+.tran 50p 4.8u
 
 .control
 save v(overrun) v(ppm_en) v(xcore.loop)

@@ -60,6 +60,13 @@ def wake_time(table, vdd, first_enable):
     return max(settle - release, 0.0)
 
 
+def ready_time(table, vdd):
+    """From PD release until READY rises."""
+    time = table["time"]
+    release = first_crossing(time, table["pd"], vdd / 2, False, what="PD")
+    return first_crossing(time, table["ready"], vdd / 2, True, after=release, what="READY") - release
+
+
 def cm_errors(table, pairs):
     time, middle = table["time"], common_mode(table) - table["vbat_pin"] / 2
     return [float(np.interp(rise - CM_LEAD, time, middle)) for rise, _ in pairs]
@@ -114,6 +121,7 @@ def figures(table, vdd):
     first = pairs[0][0]
     for name, scale, take in (
         ("wake_ms", 1e3, lambda: wake_time(table, vdd, first)),
+        ("ready_ms", 1e3, lambda: ready_time(table, vdd)),
         ("ibat_peak_ua", 1e6, lambda: float(np.max(table["ibat"]))),
         ("ibat_avg_ua", 1e6, lambda: battery_average(table, vdd, first)),
         ("cm_err_mv", 1e3, lambda: worst_magnitude(cm_errors(table, pairs))),

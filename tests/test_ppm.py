@@ -19,6 +19,11 @@ def test_wake_time():
     assert found["wake_ms"] == pytest.approx(expected["wake_ms"], abs=0.002)
 
 
+def test_ready_time():
+    found, _ = figures()
+    assert found["ready_ms"] == pytest.approx(1.9, abs=0.001)
+
+
 def test_battery_peak_and_average():
     found, expected = figures()
     assert found["ibat_peak_ua"] == pytest.approx(expected["ibat_peak_ua"], rel=0.01)
