@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SIGNOFF := signoff
 BURST_RUN := build/signoff/tavio.sim.burst/spec/burst/tt
 
-.PHONY: all setup seq burst test unit signoff pending clean
+.PHONY: all setup seq burst test unit signoff pending pmos_sweep clean
 
 all: seq
 
@@ -39,6 +39,10 @@ test: unit seq
 
 pending:
 	@cat signoff/pending
+
+# bridge PMOS width against efficiency at tt, outside CI; writes doc/pmos_sweep.md
+pmos_sweep: setup seq
+	python3 scripts/pmos_sweep.py
 
 clean:
 	rm -rf build
