@@ -18,19 +18,20 @@ $(VENV)/.ready: requirements.txt
 	touch $@
 
 include mk/seq.mk
+include mk/layout.mk
 
 seq: build/seq/tavio_seq.spice
 
 # one burst at typical, its figures and plot
-burst: setup seq
+burst: setup seq layout
 	$(SIGNOFF) sim signoff/tavio.toml burst --corner tt --samples 0
-	python3 -m tavio.plot $(BURST_RUN) build/burst_tt.png "Burst at tt (schematic)"
+	python3 -m tavio.plot $(BURST_RUN) build/burst_tt.png "Burst at tt"
 
 unit: setup
 	python3 -m pytest -q tests
 
 # what CI runs: unit tests, then sign-off of every configuration
-test: unit seq
+test: unit seq layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -19,12 +19,4 @@ xmn1 COILP GNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=340 l=0.5 nf=34
 * tuning cap, 1.0 pF
 xctune COILP COILN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
-* wiring
-cw_COILP COILP VSS 60f
-cw_COILN COILN VSS 60f
-cw_GPA GPA VSS 20f
-cw_GPB GPB VSS 20f
-cw_GNA GNA VSS 20f
-cw_GNB GNB VSS 20f
-
 .ends tavio_hbridge

@@ -1,0 +1,13 @@
+# Leaf cell layouts
+
+# The venv's python3 has no klayout module, so the drawing script runs on the tools' Python.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_CELLS := tavio_hbridge
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+build/gds/%.gds: layout/tavio_layout.py
+	$(LAYOUT_PYTHON) layout/tavio_layout.py build/gds $*
