@@ -51,10 +51,4 @@ xcross level VSS VSS VDDI VDDI crossed sky130_fd_sc_hd__inv_1
 xgate crossed EN en_delayed VSS VSS VDDI VDDI out_b sky130_fd_sc_hd__nand3_1
 xout out_b VSS VSS VDDI VDDI OUT sky130_fd_sc_hd__inv_2
 
-* Wiring
-cw_OUT OUT VSS 5f
-cw_mirror mirror VSS 2f
-cw_sense sense VSS 2f
-cw_high high VSS 2f
-cw_common common VSS 2f
 .ends tavio_comp

@@ -105,7 +105,10 @@ def contact_strip(sheet, x1, y1, x2, y2, vertical, metal=True):
             ms = centres(low, high, MCON, 0.36, 0.0)
             for y in ms:
                 sheet.box("mcon", xc - half, y - half, xc + half, y + half)
-            sheet.box("met1", xc - M1_STRIP / 2, ms[0] - half - 0.06, xc + M1_STRIP / 2, ms[-1] + half + 0.06)
+            # A lone contact's met1 is lengthened to the minimum area
+            m1_low = min(ms[0] - half - 0.06, (ms[0] + ms[-1]) / 2 - 0.18)
+            m1_high = max(ms[-1] + half + 0.06, (ms[0] + ms[-1]) / 2 + 0.18)
+            sheet.box("met1", xc - M1_STRIP / 2, m1_low, xc + M1_STRIP / 2, m1_high)
         return xc
     yc = snap((y1 + y2) / 2)
     xs = centres(x1, x2, LICON, 0.34, 0.06)
@@ -307,9 +310,308 @@ def draw_start_switches(layout, cell):
         side.label("met1", rail, con.x2 - 1.0, con.tap_y)
 
 
+# Channel routing: met2 stubs up or down to met3 tracks
+STUB = 0.2
+TRACK = 0.4
+TRACK_PITCH = 0.8
+
+
+def via1_pad(sheet, x, y):
+    sheet.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    sheet.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def stub(sheet, x, y, track_y):
+    via1_pad(sheet, x, y)
+    low, high = min(y, track_y), max(y, track_y)
+    sheet.box("met2", x - STUB / 2, low, x + STUB / 2, high)
+    sheet.box("via2", x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+    sheet.box("met2", x - 0.14, track_y - 0.185, x + 0.14, track_y + 0.185)
+
+
+class Channel:
+    """Horizontal met3 tracks; nets that share a row must not overlap along it."""
+
+    def __init__(self, sheet, bottom, rows, pitch=TRACK_PITCH):
+        self.sheet = sheet
+        self.rows = rows
+        self.y = {net: snap(bottom + pitch * (i + 0.5)) for i, row in enumerate(rows) for net in row}
+        self.span = {}
+        self.top = bottom + pitch * len(rows)
+
+    def connect(self, net, x, y):
+        stub(self.sheet, x, y, self.y[net])
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for row in self.rows:
+            spans = sorted(self.span[net] for net in row if net in self.span)
+            for (_, high), (low, _) in zip(spans, spans[1:]):
+                if low - high < 1.0:
+                    raise ValueError(f"tracks of {row} overlap")
+        for net, (low, high) in self.span.items():
+            y = self.y[net]
+            self.sheet.box("met3", low - 0.3, y - TRACK / 2, high + 0.3, y + TRACK / 2)
+
+
+# Connect a transistor's drain strips and gate to the channel
+def to_channel(channel, device, drain, gate, drains=None):
+    toward_top = device.tap_y is None or device.tap_y < device.y1
+    strip_y = device.y2 - 0.03 if toward_top else device.y1 + 0.03
+    reach = 0.16 if toward_top else -0.16
+    middle = (device.y1 + device.y2) / 2
+    for index in drains or range(1, len(device.strips), 2):
+        xc = device.strips[index]
+        device.sheet.box("met1", xc - M1_STRIP / 2, min(middle, strip_y + reach), xc + M1_STRIP / 2,
+                         max(middle, strip_y + reach))
+        channel.connect(drain, xc, strip_y)
+    left = device.strips[0]
+    device.sheet.box("met1", left - 0.13, device.gate_y - 0.2, device.gate_x[1], device.gate_y + 0.2)
+    channel.connect(gate, left, device.gate_y)
+
+
+# Input pair with dummies: fingers of 2 um in pairs, ABABABA
+def draw_pair(sheet, x, y):
+    width, l = 2.0, 0.5
+    pitch = l + SD
+    pattern = "DAABBAABBAABBAAD"
+    x2 = snap(x + len(pattern) * pitch + SD)
+    y2 = y + width
+    sheet.box("diff", x, y, x2, y2)
+    sheet.box("nsdm", x - IMPLANT, y - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    sheet.box("hvntm", x - HV_MARGIN, y - HV_MARGIN, x2 + HV_MARGIN, y2 + HV_MARGIN)
+    strips = [contact_strip(sheet, snap(x + i * pitch), y, snap(x + i * pitch) + SD, y2, True)
+              for i in range(len(pattern) + 1)]
+    gates = [snap(x + SD + i * pitch) for i in range(len(pattern))]
+
+    # Fingers: A up to the top bar, B down to the bottom bar, dummies to their own heads
+    top_bar = y2 + 0.5
+    bottom_bar = y - 0.5 - GATE_BAR
+    for gx, kind in zip(gates, pattern):
+        low = bottom_bar if kind in "BD" else y - ENDCAP
+        high = top_bar + GATE_BAR if kind == "A" else y2 + ENDCAP
+        sheet.box("poly", gx, low, gx + l, high)
+    a_span = (gates[1], gates[-2] + l)
+    b_span = (gates[pattern.index("B")], gates[pattern.rindex("B")] + l)
+    sheet.box("poly", a_span[0], top_bar, a_span[1], top_bar + GATE_BAR)
+    sheet.box("poly", b_span[0], bottom_bar, b_span[1], bottom_bar + GATE_BAR)
+    sheet.box("npc", a_span[0] - 0.02, top_bar - 0.02, a_span[1] + 0.02, top_bar + GATE_BAR + 0.02)
+    sheet.box("npc", b_span[0] - 0.02, bottom_bar - 0.02, b_span[1] + 0.02, bottom_bar + GATE_BAR + 0.02)
+    top_y = contact_strip(sheet, a_span[0] + 0.02, top_bar, a_span[1] - 0.02, top_bar + GATE_BAR, False)
+    bottom_y = contact_strip(sheet, b_span[0] + 0.02, bottom_bar, b_span[1] - 0.02, bottom_bar + GATE_BAR,
+                             False)
+    sheet.box("met1", a_span[0], top_y - 0.2, a_span[1], top_y + 0.2)
+    sheet.box("met1", b_span[0], bottom_y - 0.2, b_span[1], bottom_y + 0.2)
+
+    # Body tap below
+    tap_y1 = bottom_bar - 0.45 - SD
+    sheet.box("tap", x, tap_y1, x2, tap_y1 + SD)
+    sheet.box("psdm", x - IMPLANT, tap_y1 - IMPLANT, x2 + IMPLANT, tap_y1 + SD + IMPLANT)
+    tap_y = contact_strip(sheet, x + 0.06, tap_y1, x2 - 0.06, tap_y1 + SD, False)
+
+    # Dummy gates tied to the outer stripes, so that each dummy is shorted on common
+    for gx, xc in ((gates[0], strips[0]), (gates[-1], strips[-1])):
+        sheet.box("npc", gx - 0.02, bottom_bar - 0.02, gx + l + 0.02, bottom_bar + GATE_BAR + 0.02)
+        contact_strip(sheet, gx + 0.02, bottom_bar, gx + l - 0.02, bottom_bar + GATE_BAR, False)
+        head = gx + l / 2
+        sheet.box("met1", min(xc, head) - 0.13, bottom_y - 0.2, max(xc, head) + 0.13, bottom_y + 0.2)
+        sheet.box("met1", xc - M1_STRIP / 2, bottom_y - 0.2, xc + M1_STRIP / 2, y + 0.5)
+    outline = (x - HV_MARGIN, tap_y1 - HV_MARGIN, x2 + HV_MARGIN, top_bar + GATE_BAR + HV_MARGIN)
+    return {"strips": strips, "gates": gates, "pattern": pattern, "top_y": top_y, "bottom_y": bottom_y,
+            "tap_y": tap_y, "y1": y, "y2": y2, "outline": outline, "x2": x2}
+
+
+# Kit cells from the standard cell library's own layout
+KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/gds",
+                       "sky130_fd_sc_hd.gds")
+
+
+class Kit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.source = db.Layout()
+        self.source.read(KIT_GDS)
+        self.cells = {}
+
+    def place(self, sheet, name, x, y):
+        full = "sky130_fd_sc_hd__" + name
+        if full not in self.cells:
+            cell = self.layout.create_cell(full)
+            cell.copy_tree(self.source.cell(full))
+            self.cells[full] = cell
+        cell = self.cells[full]
+        sheet.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        return cell.dbbox().width() - 0.38
+
+    # Find a spot for an mcon on the pin's li, clear of the rails
+    def pin(self, name, pin, taken=()):
+        source = self.source.cell("sky130_fd_sc_hd__" + name)
+        li = db.Region(source.begin_shapes_rec(self.source.layer(67, 20))).merged()
+        marks = [s.dtext.position() for s in source.shapes(self.source.layer(67, 5)).each()
+                 if s.is_text() and s.text_string == pin]
+        best = None
+        for mark in marks:
+            for dx in range(-12, 13):
+                for dy in range(-30, 31):
+                    cx, cy = snap(mark.x + dx * 0.01), snap(mark.y + dy * 0.05)
+                    if not 0.62 <= cy <= 2.1:
+                        continue
+                    if any(abs(cx - tx) < 0.42 for tx, _ in taken):
+                        continue
+                    probe = db.Region(db.DBox(cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085).to_itype(0.001))
+                    if (probe - li).is_empty():
+                        score = abs(dx) * 0.01 + abs(dy) * 0.05 * 0.2
+                        if best is None or score < best[0]:
+                            best = (score, cx, cy)
+        return best[1], best[2]
+
+
+def kit_pin(sheet, x, y):
+    sheet.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    sheet.box("met1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+
+# Draw a group of NMOS on a VSS rail of their own, tied to the VSS track
+def nmos_group(sheet, channel, x, specs):
+    row_y = TAP_GAP + SD / 2
+    outlines = []
+    for name, w, nf, l, drain, gate in specs:
+        device = Mos(sheet, x, row_y, w / nf, nf, l, False, gate="top", well=False)
+        device.strips_to_tap(0)
+        to_channel(channel, device, drain, gate)
+        outlines.append(device.outline)
+        x = device.x2 + 1.2
+    return x - 1.2, outlines
+
+
+def cover_nmos(sheet, channel, x1, x2, outlines):
+    sheet.box("hvi", x1 - HV_MARGIN - 0.2, -0.6, x2 + HV_MARGIN + 0.2, max(o[3] for o in outlines) + 0.2)
+    sheet.box("met1", x1 - 1.0, -0.2, x2 + 0.2, 0.2)
+    channel.connect("VSS", x1 - 0.8, 0.0)
+
+
+# Start comparator
+def draw_comp(layout, cell):
+    sheet = Sheet(layout, cell)
+    kit = Kit(layout)
+    row_y = TAP_GAP + SD / 2
+
+    # Channel above the row
+    # Nets far apart along the channel share a row, so that the moving nets get the lowest rows and
+    # short stubs. A stage's input and output never take adjacent rows, because the Miller
+    # capacitance of their parallel tracks slowed the comparator.
+    rows = [["sense", "level", "OUT"], ["mirror", "en_delayed"], ["common", "high"], ["INN", "en_delayed1"],
+            ["VSS"], ["VDEC"], ["EN"], ["INP"], ["en_b"], ["en_hv"], ["en_hv_b"], ["VDDI"]]
+    tallest = row_y + 4 + 0.4 + GATE_BAR + 0.2
+    channel = Channel(sheet, tallest + 0.8, rows, pitch=1.0)
+
+    # The kit row's own nets run just above it, below the channel
+    local = Channel(sheet, 3.1, [["crossed"], ["out_b"]], pitch=1.0)
+
+    # Shifter, tail and input pair
+    x, outlines = nmos_group(sheet, channel, 0.0, [
+        ("xdefault", 0.42, 1, 8, "en_hv", "VDEC"),
+        ("xpull_n", 2, 1, 0.5, "en_hv_b", "EN"),
+        ("xpull_p", 2, 1, 0.5, "en_hv", "en_b"),
+        ("xtail", 6, 2, 1, "common", "EN"),
+    ])
+    pair = draw_pair(sheet, x + 1.2, 1.425)
+    outlines.append(pair["outline"])
+    cover_nmos(sheet, channel, 0.0, pair["x2"], outlines)
+    sheet.label("met1", "VSS", 1.0, 0.0)
+
+    # Pair drains, sources and gates
+    names = {"A": "mirror", "B": "sense"}
+    for i, xc in enumerate(pair["strips"]):
+        left = pair["pattern"][i - 1] if i > 0 else "D"
+        right = pair["pattern"][i] if i < len(pair["pattern"]) else "D"
+        net = names[left] if left == right and left in names else "common"
+        sheet.box("met1", xc - M1_STRIP / 2, pair["y1"] + 1.0, xc + M1_STRIP / 2, pair["y2"] + 0.13)
+        channel.connect(net, xc, pair["y2"] - 0.03)
+    channel.connect("INP", pair["gates"][5] + 0.25, pair["top_y"])
+    channel.connect("INN", pair["gates"][8] + 0.25, pair["bottom_y"])
+
+    # Loads, reset and gain PMOS on VDEC
+    pmos_x = pair["x2"] + 4.0
+    x = pmos_x
+    tops = []
+    for name, w, nf, drain, gate in [
+        ("xlatch_n", 0.5, 1, "en_hv_b", "en_hv"),
+        ("xlatch_p", 0.5, 1, "en_hv", "en_hv_b"),
+        ("xreset_mirror", 1, 1, "mirror", "en_hv"),
+        ("xload_p", 4, 1, "mirror", "mirror"),
+        ("xload_n", 4, 1, "sense", "mirror"),
+        ("xreset_sense", 1, 1, "sense", "en_hv"),
+        ("xgain_p", 6, 2, "high", "sense"),
+    ]:
+        device = Mos(sheet, x, row_y, w / nf, nf, 0.5, True, gate="top", well=False)
+        device.strips_to_tap(0)
+        to_channel(channel, device, drain, gate)
+        tops.append(device.gate_y)
+        x = device.x2 + 1.2
+    pmos_end = x - 1.2
+    well = (pmos_x - 1.2, -0.6, pmos_end + 0.6, max(tops) + 0.6)
+    sheet.box("nwell", *well)
+    sheet.box("hvi", *well)
+    sheet.box("met1", pmos_x - 0.8, -0.2, pmos_end + 0.2, 0.2)
+    sheet.label("met1", "VDEC", pmos_x + 1.0, 0.0)
+    channel.connect("VDEC", pmos_x - 0.67, 0.0)
+
+    # Gain sink, park and the output shifter's NMOS
+    group_x = pmos_end + 4.0
+    group_end, outlines = nmos_group(sheet, channel, group_x, [
+        ("xgain_n", 3, 1, 0.5, "high", "EN"),
+        ("xpark", 1, 1, 0.5, "high", "en_b"),
+        ("xdown_n", 1, 1, 0.5, "level", "high"),
+    ])
+    cover_nmos(sheet, channel, group_x, group_end, outlines)
+
+    # Output shifter PMOS on VDDI, in a well of its own
+    down = Mos(sheet, group_end + 4.5, row_y, 3, 1, 0.5, True, gate="top")
+    down.strips_to_tap(0)
+    to_channel(channel, down, "level", "high")
+    tap_x = down.x2 + 0.6
+    sheet.box("met1", down.x1, down.tap_y - 0.2, tap_x + 0.13, down.tap_y + 0.2)
+    channel.connect("VDDI", tap_x, down.tap_y)
+
+    # Kit row on VDDI
+    kit_x = down.x2 + 4.0
+    x = kit_x
+    for name, nets in [
+        ("tapvpwrvgnd_1", {}),
+        ("inv_1", {"A": "level", "Y": "crossed"}),
+        ("nand3_1", {"A": "crossed", "B": "EN", "C": "en_delayed", "Y": "out_b"}),
+        ("inv_2", {"A": "out_b", "Y": "OUT"}),
+        ("buf_1", {"A": "en_delayed1", "X": "en_delayed"}),
+        ("dlygate4sd3_1", {"A": "EN", "X": "en_delayed1"}),
+        ("inv_1", {"A": "EN", "Y": "en_b"}),
+        ("tapvpwrvgnd_1", {}),
+    ]:
+        width = kit.place(sheet, name, x, 0.0)
+        taken = []
+        for pin, net in nets.items():
+            px, py = kit.pin(name, pin, taken)
+            taken.append((px, py))
+            kit_pin(sheet, x + px, py)
+            (local if net in local.y else channel).connect(net, x + px, py)
+        x += width
+    sheet.box("met1", kit_x + 0.1, 2.52, kit_x + 0.36, 2.92)
+    channel.connect("VDDI", kit_x + 0.23, 2.72)
+    sheet.box("met1", x - 0.36, -0.2, x - 0.1, 0.2)
+    channel.connect("VSS", x - 0.23, 0.0)
+
+    channel.draw()
+    local.draw()
+    for net in ("INP", "INN", "EN", "OUT", "VDDI"):
+        low, high = channel.span[net]
+        sheet.label("met3", net, (low + high) / 2, channel.y[net])
+
+
 CELLS = {
     "tavio_hbridge": draw_hbridge,
     "tavio_start_switches": draw_start_switches,
+    "tavio_comp": draw_comp,
 }
 
 
