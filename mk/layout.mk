@@ -11,3 +11,11 @@ layout: $(LAYOUT_GDS)
 
 build/gds/%.gds: layout/tavio_layout.py
 	$(LAYOUT_PYTHON) layout/tavio_layout.py build/gds $*
+
+# Snapshots for the documentation
+.PHONY: layout-png
+
+layout-png: $(LAYOUT_GDS)
+	for cell in $(LAYOUT_CELLS); do \
+	  $(LAYOUT_PYTHON) layout/render.py build/gds/$$cell.gds doc/$$cell.png 1000 || exit $$?; \
+	done
