@@ -12,9 +12,9 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
-# HV device rules that passed signoff here
+# Device dimensions that passed the kit's DRC here
 SD = 0.29
 LICON = 0.17
 MCON = 0.17
@@ -78,17 +78,6 @@ def cut_array(sheet, cut, x1, y1, x2, y2, margin=None):
     for x in centres(x1, x2, size, size + space, margin):
         for y in centres(y1, y2, size, size + space, margin):
             sheet.box(cut, x - half, y - half, x + half, y + half)
-
-
-# Draw a stack of cuts from met1 up to a metal within one rectangle
-def via_stack(sheet, x1, y1, x2, y2, top):
-    order = ["met1", "met2", "met3", "met4"]
-    for lower, cut in zip(order, ["via", "via2", "via3"]):
-        upper = order[order.index(lower) + 1]
-        cut_array(sheet, cut, x1, y1, x2, y2)
-        sheet.box(upper, x1, y1, x2, y2)
-        if upper == top:
-            break
 
 
 # Draw a contacted strip of li and met1 over a rectangle of diff, tap or poly
@@ -198,9 +187,6 @@ class Mos:
                 sheet.box("hvi", *self.outline)
         else:
             self.outline = outline
-
-    def source_drain(self, index):
-        return self.strips[index]
 
     # Run met1 from every other strip to the tap's met1 row
     def strips_to_tap(self, first):

@@ -82,3 +82,23 @@ corners acting on the phase lead.
 The first injection-timing measurement took the nearest local extreme of the coil voltage as the tank
 peak. A late injection clamps the waveform and makes an extreme of its own, so a 1 ns late injection read
 as on time. The peak is now placed midway between the zero crossings around it.
+
+## The drawn comparator was slower than its schematic
+
+The first drawn comparator took 1.42 ns from the coil crossing to OUT at tt, against 0.60 ns for its
+schematic. Every net had a met3 track of its own in one channel above the device row, so mirror, sense, high
+and level each carried 15 to 20 fF. The tracks of a stage's input and output also ran side by side for up to
+40 µm, which added Miller capacitance (5.5 fF from high to level, 2.7 fF from crossed to out_b). The devices
+are now placed in the order of the signal path, and nets that lie far apart along the channel share a row,
+so the moving nets get the lowest rows and short stubs. No stage's input and output take adjacent rows, the
+kit cells' own nets (crossed, out_b) run on two short tracks just above the kit row, and xgain_p is drawn as
+two 3 µm fingers to lower the channel. The extracted delay is now 0.95 ns at tt, 1.24 ns at ss_cold and
+0.85 ns at ff_hot.
+
+## Dummies of the input pair tied to VSS failed LVS
+
+The dummy fingers at both ends of the interdigitated input pair share a diffusion stripe with the pair's
+source. With their gates on VSS, each was an nfet from common to common that the schematic does not have, and
+LVS counted one device more in the layout. The dummy gates are now tied to the outer source stripes, so each
+dummy has its gate, source and drain on common and is dropped as a shorted device. It stays off because its
+gate sits at its source.
