@@ -1,5 +1,8 @@
 * Tavio analog core
 
+* The start-up is a level above its drawn switches, so it is included here and not listed as a leaf.
+.include tavio_startup.spice
+
 .subckt tavio_core VBAT VDD VSS PD PPM_EN DCODE0 DCODE1 DCODE2 DCODE3 COILP COILN
 + ARM DIV_EN READY_I BURST OVERRUN READY EN VDDI
 

@@ -102,3 +102,10 @@ source. With their gates on VSS, each was an nfet from common to common that the
 LVS counted one device more in the layout. The dummy gates are now tied to the outer source stripes, so each
 dummy has its gate, source and drain on common and is dropped as a shorted device. It stays off because its
 gate sits at its source.
+
+## The macro simulated the start-up switches from their schematic
+
+With tavio_startup listed as a leaf in the macro's configuration, signoff took the switches from the
+start-up's own schematic, and their extraction never reached the macro's benches. The start-up is now
+included by the core, like the levels above it, and only the switches are listed. The kit cells that the
+start-up uses are listed as cells of their own.
