@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 SIGNOFF := signoff
 BURST_RUN := build/signoff/tavio.sim.burst/spec/burst/tt
 
-.PHONY: all setup seq burst test unit signoff pending clean
+.PHONY: all setup seq burst test unit signoff pending pmos_sweep clean
 
 all: seq
 
@@ -18,19 +18,20 @@ $(VENV)/.ready: requirements.txt
 	touch $@
 
 include mk/seq.mk
+include mk/layout.mk
 
 seq: build/seq/tavio_seq.spice
 
 # one burst at typical, its figures and plot
-burst: setup seq
+burst: setup seq layout
 	$(SIGNOFF) sim signoff/tavio.toml burst --corner tt --samples 0
-	python3 -m tavio.plot $(BURST_RUN) build/burst_tt.png "Burst at tt (schematic)"
+	python3 -m tavio.plot $(BURST_RUN) build/burst_tt.png "Burst at tt"
 
 unit: setup
 	python3 -m pytest -q tests
 
 # what CI runs: unit tests, then sign-off of every configuration
-test: unit seq
+test: unit seq layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -39,6 +40,10 @@ test: unit seq
 
 pending:
 	@cat signoff/pending
+
+# bridge PMOS width against efficiency at tt, outside CI; writes doc/pmos_sweep.md
+pmos_sweep: setup seq
+	python3 scripts/pmos_sweep.py
 
 clean:
 	rm -rf build
