@@ -11,11 +11,11 @@ xsupply VBAT VDEC VDD VDDI VSS VCM COILP COILN PD DIV_EN READY_I READY EN tavio_
 
 * burst start
 xctrl PPM_EN ARM XING START LOOP BURST OVERRUN VDDI VSS tavio_ctrl
-xstartup COILP COILN START CONNECTED VDEC VDDI VSS tavio_startup
+xstartup COILP COILN START VDEC VDDI VSS tavio_startup
 xcomp COILP COILN START XING VDEC VDDI VSS tavio_comp
 
 * injection loop
-xpulsegen COILP COILN LOOP CONNECTED DCODE0 DCODE1 DCODE2 DCODE3 PA PB VDDI VSS tavio_pulsegen
+xpulsegen COILP COILN LOOP DCODE0 DCODE1 DCODE2 DCODE3 PA PB VDDI VSS tavio_pulsegen
 xdrv PA PB GPA GPB GNA GNB VDDI VDEC VSS tavio_drv
 xhbridge COILP COILN GPA GPB GNA GNB VDEC VSS tavio_hbridge
 .ends tavio_core

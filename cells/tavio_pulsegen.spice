@@ -1,6 +1,6 @@
 * Injection pulse generator
 
-.subckt tavio_pulsegen COILP COILN LOOP CONNECTED DCODE0 DCODE1 DCODE2 DCODE3 PA PB VDDI VSS
+.subckt tavio_pulsegen COILP COILN LOOP DCODE0 DCODE1 DCODE2 DCODE3 PA PB VDDI VSS
 
 * enable and auto-zero window
 * ZERO shorts the preamplifier for about 0.2 ns after LOOP rises, so its input
@@ -14,45 +14,16 @@ xloopb LOOP LOOPB VDDI VSS tavio_pulsegen_inv wn=1 wp=2
 xld4 LD3 LOOPD VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
 xmask LOOP LOOPD MASK VDDI VSS tavio_pulsegen_nand2
 
-* phase-lead network
-* SENSE takes the slope of COILP through the 57 fF cap, a lagging share of
-* COILP through 56 kOhm and a leading share of COILN through the code units.
-* The trip leads the peak by atan(lead - lag over slope), so DCODE turns the
-* phase of the trigger itself and moves A and B alike. In slope units the
-* lag is 4.5 and each code step adds one, which keeps every step under 6
-* degrees from -24 to +46 degrees.
-xcs COILP SENSE sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
-* Each unit has its own block cap, so the coil's common mode stays off SENSE.
-* Every branch has the same 8 ns time constant, which adds the same 10 degrees
-* to each and lets a common-mode step at the first injections die out within a
-* cycle. Longer block caps held SENSE off its trip point for 10 ns at ss_cold.
-xcbp COILP LAGDC sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-xrlag LAGDC SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=56
-xcb0 COILN BLOCK0 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
-xcb1 COILN BLOCK1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2 COILN BLOCK2 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-xcb3 COILN BLOCK3 sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-xru0 BLOCK0 UNIT0 VSS sky130_fd_pr__res_high_po w=0.35 l=256
-xru1 BLOCK1 UNIT1 VSS sky130_fd_pr__res_high_po w=0.35 l=127
-xru2 BLOCK2 UNIT2 VSS sky130_fd_pr__res_high_po w=0.35 l=63
-xru3 BLOCK3 UNIT3 VSS sky130_fd_pr__res_high_po w=0.35 l=31
-
-* code steering
-* A unit that is not steered into SENSE is dumped to VSS, so its block cap
-* sees the same load at every code.
-xdci0 DCODE0 DCODEB0 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xdci1 DCODE1 DCODEB1 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xdci2 DCODE2 DCODEB2 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xdci3 DCODE3 DCODEB3 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xsteer0 UNIT0 SENSE DCODE0 DCODEB0 VDDI VSS tavio_pulsegen_steer wn=0.42 wp=0.84
-xsteer1 UNIT1 SENSE DCODE1 DCODEB1 VDDI VSS tavio_pulsegen_steer wn=0.42 wp=0.84
-xsteer2 UNIT2 SENSE DCODE2 DCODEB2 VDDI VSS tavio_pulsegen_steer wn=0.84 wp=1.68
-* on-resistance under 3% of the 31 kOhm unit at ss_cold
-xsteer3 UNIT3 SENSE DCODE3 DCODEB3 VDDI VSS tavio_pulsegen_steer wn=1.68 wp=3.36
-
 * preamplifier, resistor-biased inverter
+* The 60 fF cap passes the slope of COILP, which crosses zero at its peak. The
+* resistor from COILN adds a term in antiphase with COILP, so the trip comes
+* early by the delay of the chain that follows.
+xcs COILP SENSE sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
+* 32 kOhm sets the phase lead for the short chain that follows, 200 fF only blocks the DC
+xrx COILN LEAD VSS sky130_fd_pr__res_high_po w=0.35 l=35
+xcx LEAD SENSE sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * about 80 uA at the trip point, so its own delay stays short against the phase lead
-xmn AMP SENSE FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
+xmn AMP SENSE FOOT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp AMP SENSE HEAD VDDI sky130_fd_pr__pfet_01v8 w=7.5 l=0.15
 + ad=2.18 as=2.18 pd=15.58 ps=15.58
@@ -76,7 +47,7 @@ xcld SENSE SENSE AMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 * supply switches
 * The long devices keep about 1 uA flowing while LOOP is low, which holds SENSE
-* and the phase-lead caps at their running bias, so the first peak after XING is timed
+* and the phase-lead cap at their running bias, so the first peak after XING is timed
 * right. Cutting the supply instead leaves a 0.9 V step that takes ns to decay.
 xmfoot FOOT LOOP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -101,25 +72,37 @@ xzsp AMP ZEROB SENSE VDDI sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * Two replicas of the preamplifier on the same switched rails, so each trips
 * exactly at the preamplifier's own bias point and the small swings of the
 * first cycles still give sharp edges.
-xg1n AMPB AMP FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+xg1n AMPB AMP FOOT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1p AMPB AMP HEAD VDDI sky130_fd_pr__pfet_01v8 w=2.5 l=0.15
 + ad=0.73 as=0.73 pd=5.58 ps=5.58
-xg2n EDGE AMPB FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+* twice as wide to drive the trim load and both output gates
+xg2n EDGE AMPB FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xg2p EDGE AMPB HEAD VDDI sky130_fd_pr__pfet_01v8 w=5 l=0.15
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-* EDGE floats near mid-rail on the starved rails while LOOP is low, so every
-* gate it drives also takes LOOP, which stops their crowbar current.
-xeb EDGE LOOP EDGEB VDDI VSS tavio_pulsegen_nand2 wn=2 wp=2.5
 
-* open-loop pulse of A at the kick
-* The kick lifts COILP and pulls COILN, so A pushes with it from the connect
-* edge on. The tank gives no timing reference before its first zero.
-xrk CONNECTED LAGC VSS sky130_fd_pr__res_high_po w=0.35 l=14
-xck LAGC VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xlk LAGC LAGCB VDDI VSS tavio_pulsegen_inv wn=0.42 wp=1
-xkick CONNECTED LAGCB KICKB VDDI VSS tavio_pulsegen_nand2
+* tunable delay, code-switched loads on the squared edge
+* The loads are kept small, so the delay after the trigger stays short and
+* tracks the corners little. 4'b1000 puts about 16 fF on EDGE.
+xsw0 EDGE DCODE0 TRIM0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw1 EDGE DCODE1 TRIM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw2 EDGE DCODE2 TRIM2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw3 EDGE DCODE3 TRIM3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+xct0 TRIM0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+xct1 TRIM1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xct2 TRIM2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xct3 TRIM3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+
+* pulse end, about 0.6 ns after the trigger
+xe1 EDGE END1 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe2 END1 END2 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe3 END2 END3 VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84 l=0.5
+xe4 END3 AMPD VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
 
 * alternate the diagonals
 * The injection itself swings the sensed slope for a moment, which would fire
@@ -137,68 +120,30 @@ xh5 HELD_A HELD_B VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
 xena LAST_A HELD_A MASK ENABLE_A VDDI VSS tavio_pulsegen_nor3
 xenb LAST_B HELD_B MASK ENABLE_B VDDI VSS tavio_pulsegen_nor3
 
-* edge windows
-* A diagonal may start only within about 0.8 ns of its edge of EDGE. The
-* injection can flip EDGE for a few ns, and without the window the diagonal
-* whose hold-off ends in that time would fire at once, far from its peak.
-xre EDGE LAGE VSS sky130_fd_pr__res_high_po w=0.35 l=27
-xce LAGE VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xle LAGE LOOP LAGEB VDDI VSS tavio_pulsegen_nand2 wn=0.84 wp=1
-xle2 LAGEB LAGED VDDI VSS tavio_pulsegen_inv wn=0.42 wp=1
-xfra EDGE LAGEB LOOP FRESHB_A VDDI VSS tavio_pulsegen_nand3 wn=2 wp=2
-xfrb EDGEB LAGED LOOP FRESHB_B VDDI VSS tavio_pulsegen_nand3 wn=2 wp=2
-
-* one-shot for each diagonal
-* A pulse starts in its edge window and ends when an RC copy of its own
-* output rises through an inverter threshold, about 0.6 ns later. The passive
-* delay moves about 20% over the corners where a gate chain would move by a
-* factor of two. While the pulse runs, START and GO hold themselves, so
-* neither the end of the window nor the latch that the pulse sets can cut it
-* short.
+* gate each diagonal ahead of its edge
+* GO_A goes high once A is enabled and falls back at the pulse end, STOP_B
+* likewise for B, so neither sits in the trigger path.
 xdisa ENABLE_A DISABLE_A VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xdisb ENABLE_B DISABLE_B VDDI VSS tavio_pulsegen_inv wn=0.42 wp=0.84
-xgoa DISABLE_A PAN GO_A VDDI VSS tavio_pulsegen_nand2
-xgob DISABLE_B PBN GO_B VDDI VSS tavio_pulsegen_nand2
-xsta FRESHB_A PAN START_A VDDI VSS tavio_pulsegen_nand2 wn=2 wp=2
-xstb FRESHB_B PBN START_B VDDI VSS tavio_pulsegen_nand2 wn=2 wp=2
-xra PA LAG_A VSS sky130_fd_pr__res_high_po w=0.35 l=14
-xrb PB LAG_B VSS sky130_fd_pr__res_high_po w=0.35 l=14
-xca LAG_A VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xcb LAG_B VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xla LAG_A END_A VDDI VSS tavio_pulsegen_inv wn=0.84 wp=1
-xlb LAG_B END_B VDDI VSS tavio_pulsegen_inv wn=0.84 wp=1
+xgoa AMPD DISABLE_A GO_A VDDI VSS tavio_pulsegen_nor2
+xstopb AMPD ENABLE_B STOP_B VDDI VSS tavio_pulsegen_nand2
 
-* output gates, the same for A and B
-* The kick enters A through the last gate, and B's last gate has a tied
-* input in its place. B's start follows EDGE through one gate more than A's,
-* about 30 ps at tt.
-xouta START_A END_A GO_A PAN VDDI VSS tavio_pulsegen_nand3 wn=3 wp=2
-xoutb START_B END_B GO_B PBN VDDI VSS tavio_pulsegen_nand3 wn=3 wp=2
-xfina PAN KICKB PA VDDI VSS tavio_pulsegen_nand2 wn=3 wp=5
-xfinb PBN VDDI PB VDDI VSS tavio_pulsegen_nand2 wn=3 wp=5
+* output gates
+* A fires on the rising EDGE through a gate and an inverter, B on the falling
+* EDGE through one gate.
+xouta EDGE GO_A PAN VDDI VSS tavio_pulsegen_nand2 wn=3 wp=2
+xinva PAN PA VDDI VSS tavio_pulsegen_inv wn=2 wp=5
+xoutb EDGE STOP_B PB VDDI VSS tavio_pulsegen_nor2 wn=1.5 wp=6
 
 * wiring
 cw_SENSE SENSE VSS 3f
 cw_AMP AMP VSS 2f
 cw_AMPB AMPB VSS 2f
 cw_EDGE EDGE VSS 3f
-cw_EDGEB EDGEB VSS 2f
 cw_PAN PAN VSS 2f
-cw_PBN PBN VSS 2f
 cw_PA PA VSS 5f
 cw_PB PB VSS 5f
 
 .ends tavio_pulsegen
-
-* One code unit: into SENSE through a transmission gate, or to VSS
-.subckt tavio_pulsegen_steer UNIT SENSE ON OFF VDDI VSS wn=0.42 wp=0.84
-xtn UNIT ON SENSE VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xtp UNIT OFF SENSE VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xdump UNIT OFF VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends tavio_pulsegen_steer
 
 .subckt tavio_pulsegen_inv IN OUT VDDI VSS wn=0.5 wp=1 l=0.15
 xmp OUT IN VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp}
@@ -207,7 +152,6 @@ xmn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tavio_pulsegen_inv
 
-* A is the input next to the output
 .subckt tavio_pulsegen_nand2 A B Y VDDI VSS wn=1 wp=1
 xpa Y A VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 + pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -220,20 +164,16 @@ xnb N1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .ends tavio_pulsegen_nand2
 
 * A is the input next to the output
-.subckt tavio_pulsegen_nand3 A B C Y VDDI VSS wn=1 wp=1
-xpa Y A VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
+.subckt tavio_pulsegen_nor2 A B Y VDDI VSS wn=0.5 wp=2
+xpb P1 B VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 + pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
+xpa Y A P1 VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 + pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc Y C VDDI VDDI sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+ pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xna Y A N1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
+xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb N1 B N2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
+xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 + pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnc N2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+ pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends tavio_pulsegen_nand3
+.ends tavio_pulsegen_nor2
 
 .subckt tavio_pulsegen_nor3 A B C Y VDDI VSS
 xpa P1 A VDDI VDDI sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -35,7 +35,7 @@ xn3 Y mid2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 
 xp3 Y mid2 VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 .ends tavio_startup_inverter
 
-.subckt tavio_startup COILP COILN START CONNECTED VDEC VDDI VSS
+.subckt tavio_startup COILP COILN START VDEC VDDI VSS
 
 * Non-overlapping phases
 * Each phase waits for the other one's delayed copy, so the precharge switches are open before the
@@ -63,14 +63,6 @@ xbuf_pre_n pre_hv gate_pre_n VDEC VSS tavio_startup_buffer
 xinv_pre_p_n gate_pre_p pre_hv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_pre_p_p gate_pre_p pre_hv VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Report the connect edge
-* A thick NMOS on the connect switch's own gate turns on with the switch, so CONNECTED rises
-* as the charge starts to move and not when the VDDI phase does, about 1.5 ns earlier.
-* The load draws about 30 uA, and only while START holds the switch closed.
-xcon_sense con_sense_b gate_con_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcon_load con_sense_b VSS VDDI VDDI sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcon_edge con_sense_b VSS VSS VDDI VDDI CONNECTED sky130_fd_sc_hd__inv_1
-
 * Start capacitors, 7.2 pF each
 xcap_high charge_high VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 xcap_low charge_low VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
@@ -86,5 +78,4 @@ cw_gate_con_p gate_con_p VSS 10f
 cw_gate_con_n gate_con_n VSS 10f
 cw_gate_pre_p gate_pre_p VSS 3f
 cw_gate_pre_n gate_pre_n VSS 3f
-cw_CONNECTED CONNECTED VSS 3f
 .ends tavio_startup

@@ -110,48 +110,68 @@ start-up's own schematic, and their extraction never reached the macro's benches
 included by the core, like the levels above it, and only the switches are listed. The kit cells that the
 start-up uses are listed as cells of their own.
 
+## The redesigned injection loop started later than the first cut
+
+A second loop was drawn on the schematic to take in findings V1 to V4 and W2: an open-loop pulse of A
+from the connect edge, DCODE as a phase-lead trim (units of lead resistance steered between SENSE and
+VSS against a fixed lag and the slope cap), one-shot pulses built the same way for A and B, and a copy of
+the bridge PMOS that held GN until the PMOS was off. The trim worked on a driven tank at tt, where the
+trigger edge of A moved from +0.77 ns at 4'b0000 through -0.12 ns at 4'b1000 to -0.58 ns at 4'b1111
+against the peak. In the burst the loop started
+in 3.7 to 4.3 cycles at tt and did not run at ss_cold, so the cells went back to the first cut's loop.
+The entries below are the failures met on the way, each with the cause that was found.
+
+## The open-loop pulse pulled the coil common mode down
+
+With the start capacitors attached, the NMOS half of diagonal A empties COILN and C1 in about 0.1 ns,
+while the PMOS half at 60 Ω charges COILP and C2 several times slower. By hand estimate the NMOS carries
+13 mA against 7 mA for the PMOS at ss_cold. The common mode fell to about 0.5 V, the comparator then tripped 2 to
+3 ns after the crossing or not at all, and LOOP missed the first peak of B. Firing A in the kick's own
+half cycle needs the NMOS of that pulse held back, for example a PMOS-only open-loop pulse, which the
+driver's ports do not allow today.
+
+## Holding the NMOS until its PMOS was off pulled the common mode down too
+
+The PMOS-off detector made the NMOS release last at every corner, but at the small swings of the first
+cycles the NMOS then clamped the low terminal for 0.5 to 1.5 ns after the PMOS, while the tank swung on.
+The common mode fell by about 1.3 V at tt after the first injection, and GN lasted 1.2 to 1.9 ns. The
+NMOS hold has to stay short until the tank swings near the rails.
+
+## The common-mode step reached SENSE through the phase-lead resistors
+
+The lead and lag resistors of the trim network, 50 µS together at the nominal code, carry a common-mode
+step into SENSE, and their block caps kept it there for their time constant. With 25 ns block caps EDGE
+stuck for 10 ns after the first injection at ss_cold, with 8 ns block caps it still stuck for 8 ns at
+tt, and 2.5 ns block caps did not bring the start-up below 3.8 cycles. A trim network that rejects the common mode (mirrored networks into a differential
+preamplifier) would remove this path.
+
 ## The DCODE units shared one block cap and leaked into SENSE
 
-The first phase-trim network took the leading share of COILN through one block cap into a node that fed
-all four code units. The units steered into SENSE and those dumped to VSS then formed a DC path from SENSE
-to ground, and about 12 µA moved the preamplifier off its trip point. A fired 1 ns late and B 0.8 ns early.
-Each unit now has its own block cap, so no unit carries DC.
+In the first trim network the four code units shared one block cap. Units steered into SENSE and units
+dumped to VSS then formed a DC path, and by hand estimate about 12 µA moved the preamplifier off its
+trip point. A fired about 1 ns late and B 0.4 ns late, with a wide spread. Each unit was given its own block cap.
 
 ## A short pulse never opened the PMOS restore window
 
-The restore window was the end of P ANDed with a copy of P delayed by four slow inverters. A 0.5 ns pulse
-did not get through that chain, so B's PMOS gate stayed low for 7 ns, until A's keeper lifted it. The
-window now comes from a skewed inverter that follows P up at once and lets go about 1 ns after P, whatever
-the width of P.
+The restore window is the end of P ANDed with a copy of P delayed by four slow inverters. A 0.5 ns pulse
+did not get through that chain, and B's PMOS gate stayed low for 7 ns until A's keeper lifted it. A
+skewed inverter that follows P up at once and lets go about 1 ns later opens the window whatever the
+width of P. In the first cut's loop this changed start-up and efficiency by less than 2% at tt but
+raised the excursion above VDEC from 0.29 to 0.44 V, and it was not kept.
 
-## The PMOS-off detector read nothing at ss_cold
+## A faster PMOS restore made the burst worse
 
-The first detector lifted a VDDI node through a thick cascode with its gate at VDDI. That node rises only
-to VDDI less a thick threshold, 0.65 V at ss_cold, and even a low-threshold NMOS did not read it. REPLICA
-now swings the full VDEC range into a thick inverter on VDEC, and a thick inverter on VDDI brings the
-result down. The sink that discharges REPLICA is switched by the end of P, so it draws from VDEC only until
-the PMOS lets go.
+A two-gate NAND on the coupling cap alone gave 2.30 cycles at tt and 20.7% efficiency at ss_cold, and
+with a 150 µm pull-up and a 0.1 pF boost cap on GP as well 2.77 cycles and 21.8%, against 1.86 cycles
+and 53.2% for the first cut on the same 300 ns burst. The cause was not found in the time available.
 
-## The open-loop pulse fired before the connect switches closed
+## The first connect-edge detector shorted the connect phase
 
-Taken from the VDDI connect phase, the open-loop pulse of A came 1.5 ns before the charge started to move
-at tt, because the phase still has to cross the shifter and the 160 µm switch gate. A thick NMOS on the
-connect switch's own gate now reports the connect edge (CONNECTED).
-
-## A port named CON shorted the connect phase
-
-The first connect-edge port was called CON, and ngspice joined it to the internal con net, whose name
-differs only in case. Two drivers fought, the connect switches never closed and no burst started at
-ss_cold. The port is now CONNECTED.
-
-## The injection flipped EDGE and fired the next diagonal early
-
-The injection kicks SENSE through the sense caps and can hold EDGE in the wrong state for 2 to 3 ns. With
-a level-sensitive start, the diagonal whose hold-off ended in that time fired at once, 1.4 ns before its
-peak. Each diagonal may now start only within about 0.8 ns of its own edge of EDGE.
+The connect-edge port was first called CON, and ngspice joined it to the internal con net, whose name
+differs only in case. Two drivers fought, the connect switches never closed and no burst started.
 
 ## EDGE drew crowbar current between bursts
 
-While LOOP is low, EDGE sits near mid-rail on the starved rails, and the inverters and NAND gates it drove
-drew 120 µA from VDDI at ff_hot. Every gate on EDGE now also takes LOOP, and the pulse generator and
-drivers draw 0.4 µA between bursts at tt.
+In the redesigned pulse generator EDGE sat near mid-rail on the starved rails while LOOP was low, and
+the gates it drove drew about 120 µA from VDD at ff_hot. Gating every gate on EDGE with LOOP brought
+the pulse generator and drivers to 0.4 µA at tt on a driven-tank testbench.
