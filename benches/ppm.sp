@@ -5,15 +5,23 @@
 .include $ROOT/benches/macro.spice
 
 * inputs
-* The clock ramps over 20 ns into its kit buffer, which still gives the flip-flops a sharp edge. The
-* slow ramp lets ngspice land on each buffer edge without forced points along it, and the fast
-* buffered edge is resolved by the step control. A 2 ns ramp at a 2.5 us step cap skipped edges.
-vclk clk_source 0 pulse(0 {vdd} 2.49u 20n 20n 2.48u 5u)
+* Each clock edge is drawn as 20 segments of 100 ps, so that ngspice puts a time point on each and
+* the sequencer's flip-flops see the whole edge. A plain 2 ns edge, and a 20 ns ramp into the kit
+* buffer, both let a flip-flop miss an edge at ff_hot.
+vclk clk_source 0 pwl(
++ 0.0n 0 2500.0n 0 2500.1n {0.05*vdd} 2500.2n {0.10*vdd} 2500.3n {0.15*vdd} 2500.4n {0.20*vdd}
++ 2500.5n {0.25*vdd} 2500.6n {0.30*vdd} 2500.7n {0.35*vdd} 2500.8n {0.40*vdd} 2500.9n {0.45*vdd} 2501.0n {0.50*vdd}
++ 2501.1n {0.55*vdd} 2501.2n {0.60*vdd} 2501.3n {0.65*vdd} 2501.4n {0.70*vdd} 2501.5n {0.75*vdd} 2501.6n {0.80*vdd}
++ 2501.7n {0.85*vdd} 2501.8n {0.90*vdd} 2501.9n {0.95*vdd} 2502.0n {vdd}
++ 4997.0n {vdd} 4997.1n {0.95*vdd} 4997.2n {0.90*vdd} 4997.3n {0.85*vdd}
++ 4997.4n {0.80*vdd} 4997.5n {0.75*vdd} 4997.6n {0.70*vdd} 4997.7n {0.65*vdd} 4997.8n {0.60*vdd} 4997.9n {0.55*vdd}
++ 4998.0n {0.50*vdd} 4998.1n {0.45*vdd} 4998.2n {0.40*vdd} 4998.3n {0.35*vdd} 4998.4n {0.30*vdd} 4998.5n {0.25*vdd}
++ 4998.6n {0.20*vdd} 4998.7n {0.15*vdd} 4998.8n {0.10*vdd} 4998.9n {0.05*vdd} 4999.0n 0 5000.0n 0) r=0
 
 * PD released off the clock grid
 vpd pd_source 0 pwl(0 {vdd} 7.3u {vdd} 7.3002u 0)
 
-* first enable 800 ns, 1.2 us before a rising clock edge; the second 150 ns across the next one
+* first enable 800 ns, 1.2 us before a rising clock edge; the second 150 ns across one
 vppm ppm_source 0 pwl(0 0 2.2463m 0 2.2463002m {vdd} 2.2471m {vdd} 2.2471002m 0
 + 2.49743m 0 2.4974302m {vdd} 2.49758m {vdd} 2.4975802m 0)
 

@@ -10,7 +10,7 @@ vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0 1.8u 0 1.8
 
 * stop 3 us after the stuck enable, past the longest timer the row allows
 .options klu
-.tran 50p 4.8u
+.tran 50p 4.8u 0 50p
 
 .control
 save v(overrun) v(ppm_en) v(xcore.loop)
