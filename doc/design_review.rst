@@ -143,3 +143,153 @@ Second review
      - The timer is at least 1.4 us at every corner, about 2 us at tt.
      - timer bench (project rows long_burst_overrun and burst_timer) at every corner; the packet with a
        second enable 250 us later is not run yet (listed as long_burst_case)
+
+Review of the first whole circuit
+---------------------------------
+
+The first landed circuit was read again block by block, and its burst bench was run at tt, ss_cold and
+ff_hot with extra nodes saved. Each case below was shown by such a run or by reading the file. The
+figures in the failing case are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - V1
+     - The loop is armed only at the comparator's crossing, so the kick's own half cycle gets no
+       injection, and 34 to 51% of the 2-cycle budget passes before the first pulse. Start-up reads
+       1.87 cycles at tt and 3.58 at ss_cold.
+     - blocks startup, main_bursts
+     - LOOP_FIX_V1
+     - startup at every corner; the burst bench prints open_pulses and inj_open_ns
+   * - V2
+     - The pulse end and the NMOS hold are chains of L 0.5 inverters. At ss_cold the pulses last 1.4 to
+       1.5 ns, the first ones fire late, and the coil terminals go 0.49 V below VSS and 0.82 V above VDEC,
+       so the bridge's drain junctions conduct every half cycle.
+     - blocks startup; latch-up and loss
+     - LOOP_FIX_V2
+     - project row rail_excursion (at most 0.3 V beyond either rail at every corner); the burst bench
+       prints width_a_ns and width_b_ns
+   * - V3
+     - The two diagonals are unequal: at tt the NMOS gate pulse of A lasts 0.96 ns against 0.68 ns for B,
+       and B fires first and weaker.
+     - margin
+     - LOOP_FIX_V3
+     - the burst bench prints timing and width per diagonal (inj_err_a_ns, inj_err_b_ns, width_a_ns,
+       width_b_ns)
+   * - V4
+     - Diagonal B's NMOS releases before its PMOS, against the driver's own comment, which pumps the
+       common mode.
+     - loss; false comment
+     - LOOP_FIX_V4
+     - LOOP_RUN_V4
+   * - V5
+     - The packet measurement used a start-up yardstick of its own (its own half cycles, a whole-burst
+       period, the first half-cycle peak above 80% instead of the crossing) and read 2.42 cycles where
+       the burst bench read 1.87.
+     - measurement honesty
+     - tavio.ppm now takes each burst's start-up from tavio.burst's own growth measure (80% crossing
+       of the tank voltage averaged over 0.33 ns, carrier from the second half of the burst). The
+       packet prints startup_1_cycles and startup_2_cycles.
+     - tests/test_ppm.py (bursts grown at 1.8 and 2.3 cycles in both orders); main_bursts
+   * - V6
+     - Both packet enables sat 1.2 us before a rising clock edge, exactly 50 periods apart.
+     - measurement honesty
+     - The second enable is 150 ns wide and spans a rising clock edge.
+     - ppm bench
+   * - V7
+     - The packet measurement's tests passed with the start-up limit or the period doubled, the 80% or
+       50% shares or the least swing halved, or the common-mode lead's sign flipped. wake_ms read 0 for
+       a decap that was never empty, and a missing SIGNOFF_VDD fell back to 1.8 V.
+     - measurement honesty
+     - A settled start and a missing SIGNOFF_VDD now fail.
+     - tests/test_ppm.py: start-up at 1.8 and 2.3 cycles, a droop to 40%, a swing under a quarter of
+       the decap, a common-mode step on either side of the 100 ns lead, a settled start, a missing
+       variable. Each slip above was put into the code once, the tests failed on it, and it was taken
+       out again.
+   * - V8
+     - The power-on delay works only for a VDD step. With a 100 us VDD ramp EN rises at VDD 0.66 V.
+     - misbehaves
+     - SUPPLY_FIX_V8
+     - SUPPLY_RUN_V8
+   * - V9
+     - With VDD lost while awake the battery switches stay closed for 1.4 ms (ff_hot) to 3.4 ms (tt).
+     - drains the battery outside the rows
+     - SUPPLY_FIX_V9
+     - SUPPLY_RUN_V9
+   * - V10
+     - The model's planted fault (the divider ten times short) adds only about 12 uW and would not reach
+       the average-power limit.
+     - fault not caught
+     - Not yet: the model is not built. The fault will be a slip that moves the model's figure past its
+       limit, chosen when the model exists.
+     - not yet (listed as fault_divider)
+   * - V11
+     - CI took 75.5 minutes of the 120 at which it is stopped. The pd bench saved every node, the burst
+       capped its step at 10 ps, and the packet bench ran about an hour a corner.
+     - CI time
+     - The packet bench is listed first so that it starts first, drops the flat clock points, caps its
+       step at 2.5 us and sends a 150 ns second enable. The burst benches run on KLU with a 25 ps cap,
+       the timer bench stops 3 us after the stuck enable, and the pd bench saves only the two supply
+       currents. The settings were compared with the committed ones at every corner (design notes).
+     - .ci/run prints each bench's wall time and the whole
+   * - V12
+     - The README and datasheet figures named the commit that added the table rather than the run that
+       made them, and some were stale.
+     - honesty of figures
+     - Each results table names its commit, corner and whether it is schematic or extracted.
+     - README and datasheet
+   * - V13
+     - DCODE moved the injection by only 0.07 ns from end to end at tt, against a corner spread of 1.25 ns.
+     - blocks a trim mode; margin
+     - LOOP_FIX_V13
+     - LOOP_RUN_V13
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - W1
+     - A first injection in the kick's half cycle can't be timed from the tank, because the tank gives no
+       timing reference before its first zero.
+     - blocks V1's fix
+     - LOOP_FIX_W1
+     - startup; the burst measurement scores pulses before the first zero crossing apart
+       (open_pulses, inj_open_ns) and takes inj_err_worst_ns from the first tank-triggered pulse
+   * - W2
+     - A delay after the trigger spreads with the corners, and a threshold offset at the sense node moves
+       A and B apart.
+     - blocks V13's fix
+     - LOOP_FIX_W2
+     - LOOP_RUN_V13; sense_stability
+   * - W3
+     - No CI figure sees VDD current between bursts, so a preamplifier left biased would move no model
+       figure.
+     - fault not caught
+     - Not yet: the model bench will measure each supply's ready-state current in its own run.
+     - not yet (listed as model_bench)
+   * - W4
+     - The packet bench alone took about 38 minutes a corner quiet and 50 loaded.
+     - CI time
+     - As V11. The 300 us of READY before the first enable stay, because ibat_avg is taken there. The
+       VDD ramp and VDD loss cases are make targets outside CI.
+     - bench wall times printed by .ci/run
+   * - W5
+     - The plan drew the comparator as COILN against VCM, which from a drained decap crosses only after an
+       injection.
+     - plan text wrong
+     - The comparator compares COILN with COILP, as it has since S1.
+     - low_vdec_startup

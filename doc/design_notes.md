@@ -109,3 +109,15 @@ With tavio_startup listed as a leaf in the macro's configuration, signoff took t
 start-up's own schematic, and their extraction never reached the macro's benches. The start-up is now
 included by the core, like the levels above it, and only the switches are listed. The kit cells that the
 start-up uses are listed as cells of their own.
+
+## A slow-ramp clock made the sequencer miss its count
+
+To cut the packet bench's clocked wake-up, the clock was drawn with 20 ns ramps into its kit buffer and
+no forced points, on the idea that the buffer still gives the flip-flops a sharp edge. That took 4.4
+times fewer iterations over the first 130 µs at tt, and the divider closed on time there. The whole
+packet then failed at every corner: READY never rose, because a flip-flop had missed an edge somewhere
+in the 380-clock count. A 20 ns ramp with a 1 ns fast segment around the buffer's threshold still
+failed at ff_hot, and so did a plain 2 ns edge at a 2.5 µs step cap. The clock edges stay drawn as 20
+segments of 100 ps, without the flat points after each edge, and with a 2.5 µs step cap, which closes
+the divider on time at ff_hot. The packet now prints ready_ms, so a miscount shows as a READY time other
+than 1.9 ms after reset.
