@@ -32,11 +32,7 @@ unit: setup
 
 # what CI runs: unit tests, then sign-off of every configuration
 test: unit seq layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit $$?; \
-	done
+	bash scripts/signoff_all.sh
 
 pending:
 	@cat signoff/pending
