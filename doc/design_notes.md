@@ -129,9 +129,9 @@ from the connect edge, DCODE as a phase-lead trim (units of lead resistance stee
 VSS against a fixed lag and the slope cap), one-shot pulses built the same way for A and B, and a copy of
 the bridge PMOS that held GN until the PMOS was off. The trim worked on a driven tank at tt, where the
 trigger edge of A moved from +0.77 ns at 4'b0000 through -0.12 ns at 4'b1000 to -0.58 ns at 4'b1111
-against the peak. In the burst the loop started
-in 3.7 to 4.3 cycles at tt and did not run at ss_cold, so the cells went back to the first cut's loop.
-The entries below are the failures met on the way, each with the cause that was found.
+against the peak. In the burst the loop started in 3.4 to 4.3 cycles at tt and did not run at ss_cold
+(efficiency 3 to 8%), so the cells went back to the first cut's loop. The redesign stays in the history
+of this branch. The entries below are the failures met on the way, each with the cause that was found.
 
 ## The open-loop pulse pulled the coil common mode down
 
