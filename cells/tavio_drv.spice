@@ -8,9 +8,8 @@ xsideb PB GPB GPA GNB VDDI VDEC VSS tavio_drv_side
 * One diagonal: GN follows P, GP is its active-low copy on VDEC
 .subckt tavio_drv_side P GP GPOTHER GN VDDI VDEC VSS
 * NMOS gate buffer
-* GN is held about 0.4 ns past the end of P, so the NMOS always releases after the
-* PMOS. The low terminal is then clamped to VSS at every release, which sets the
-* coil common mode near half the swing instead of letting PMOS tails pump it up.
+* GN is held about 0.4 ns past the end of P. The PMOS gate restore is slower still,
+* so the NMOS lets go 0.05 to 0.36 ns before its PMOS is off (B more than A).
 * Two stages only, to keep the delay after the trigger short.
 xs1 P S1 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5
 xs2 S1 S2 VDDI VSS tavio_drv_inv wn=0.42 wp=0.84 l=0.5

@@ -165,29 +165,39 @@ figures in the failing case are from the schematic.
        injection, and 34 to 51% of the 2-cycle budget passes before the first pulse. Start-up reads
        1.87 cycles at tt and 3.58 at ss_cold.
      - blocks startup, main_bursts
-     - LOOP_FIX_V1
+     - Not fixed yet. An open-loop pulse of diagonal A from the connect edge was built and withdrawn: at
+       small swings its NMOS half empties COILN faster than its PMOS half charges COILP, the coil common
+       mode fell to about 0.5 V, and the comparator tripped late or not at all (design notes). A
+       PMOS-only open-loop pulse, which needs a new driver input, is the next attempt.
      - startup at every corner; the burst bench prints open_pulses and inj_open_ns
    * - V2
      - The pulse end and the NMOS hold are chains of L 0.5 inverters. At ss_cold the pulses last 1.4 to
        1.5 ns, the first ones fire late, and the coil terminals go 0.49 V below VSS and 0.82 V above VDEC,
        so the bridge's drain junctions conduct every half cycle.
      - blocks startup; latch-up and loss
-     - LOOP_FIX_V2
+     - Not fixed yet. Pulses built as one-shots and an NMOS hold released by a copy of the bridge PMOS
+       were tried and withdrawn with the loop of V1, because the hold clamped the low terminal at small
+       swings and pulled the common mode down.
      - project row rail_excursion (at most 0.3 V beyond either rail at every corner); the burst bench
        prints width_a_ns and width_b_ns
    * - V3
      - The two diagonals are unequal: at tt the NMOS gate pulse of A lasts 0.96 ns against 0.68 ns for B,
        and B fires first and weaker.
      - margin
-     - LOOP_FIX_V3
+     - Not fixed yet. One-shot pulses built the same way for A and B gave equal widths (0.70 ns) with
+       the tank replaced by sine sources, and were withdrawn with the loop of V1. The first cut's PA
+       lasts 0.60 ns and PB 0.48 ns at tt.
      - the burst bench prints timing and width per diagonal (inj_err_a_ns, inj_err_b_ns, width_a_ns,
        width_b_ns)
    * - V4
      - Diagonal B's NMOS releases before its PMOS, against the driver's own comment, which pumps the
        common mode.
      - loss; false comment
-     - LOOP_FIX_V4
-     - LOOP_RUN_V4
+     - Not fixed. The NMOS releases first on both diagonals at every corner (A by 0.05 to 0.23 ns,
+       B by 0.29 to 0.36 ns), and the driver's comment now says so. Holding the NMOS until its PMOS
+       was off made the NMOS release last but pulled the common mode down (design notes).
+     - burst bench with both gates saved, release order per diagonal in the design notes; listed as
+       release_order
    * - V5
      - The packet measurement used a start-up yardstick of its own (its own half cycles, a whole-burst
        period, the first half-cycle peak above 80% instead of the crossing) and read 2.42 cycles where
@@ -247,8 +257,9 @@ figures in the failing case are from the schematic.
    * - V13
      - DCODE moved the injection by only 0.07 ns from end to end at tt, against a corner spread of 1.25 ns.
      - blocks a trim mode; margin
-     - LOOP_FIX_V13
-     - LOOP_RUN_V13
+     - Not fixed yet. The first cut's range is still 0.06 ns at tt (-0.45, -0.41 and -0.39 ns for A at
+       4'b0000, 4'b1000 and 4'b1111). See W2.
+     - burst at the code's ends (design notes); listed as dcode_range
 
 Review of the revised plan
 --------------------------
@@ -266,15 +277,18 @@ Review of the revised plan
      - A first injection in the kick's half cycle can't be timed from the tank, because the tank gives no
        timing reference before its first zero.
      - blocks V1's fix
-     - LOOP_FIX_W1
+     - Taken into the measurement. The circuit's open-loop pulse is not kept yet (see V1).
      - startup; the burst measurement scores pulses before the first zero crossing apart
        (open_pulses, inj_open_ns) and takes inj_err_worst_ns from the first tank-triggered pulse
    * - W2
      - A delay after the trigger spreads with the corners, and a threshold offset at the sense node moves
        A and B apart.
      - blocks V13's fix
-     - LOOP_FIX_W2
-     - LOOP_RUN_V13; sense_stability
+     - Not fixed yet. A trim that steers units of lead resistance between SENSE and VSS moved A's
+       trigger from +0.77 to -0.58 ns and B's from +0.86 to -1.02 ns across the code with the tank
+       replaced by sine sources at tt, but it carried the common-mode step of each injection into
+       SENSE and was withdrawn. A trim network that rejects the common mode is the next attempt.
+     - burst at the code's ends (design notes); listed as dcode_range; sense_stability
    * - W3
      - No CI figure sees VDD current between bursts, so a preamplifier left biased would move no model
        figure.

@@ -187,3 +187,22 @@ differs only in case. Two drivers fought, the connect switches never closed and 
 In the redesigned pulse generator EDGE sat near mid-rail on the starved rails while LOOP was low, and
 the gates it drove drew about 120 µA from VDD at ff_hot. Gating every gate on EDGE with LOOP brought
 the pulse generator and drivers to 0.4 µA at tt on a driven-tank testbench.
+
+## Release order and DCODE range of the first cut's loop
+
+Both were taken from the burst bench on the schematic, with the NMOS and PMOS gates saved, on the loop
+as it stands. The release order is the NMOS gate falling through VDDI/2 minus the PMOS gate rising
+through VDEC/2, as the median over the burst. It is negative everywhere, so the NMOS lets go first.
+
+| Diagonal | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A | -0.09 ns | -0.23 ns | -0.05 ns |
+| B | -0.36 ns | -0.29 ns | -0.32 ns |
+
+DCODE moves the injection by 0.06 ns from end to end at tt, far less than the corner spread.
+
+| DCODE | A against its peak | B against its peak |
+|---|---|---|
+| 4'b0000 | -0.447 ns | -0.526 ns |
+| 4'b1000 | -0.412 ns | -0.506 ns |
+| 4'b1111 | -0.386 ns | -0.489 ns |
