@@ -18,6 +18,7 @@ $(VENV)/.ready: requirements.txt
 	touch $@
 
 include mk/seq.mk
+include mk/cases.mk
 
 seq: build/seq/tavio_seq.spice
 
