@@ -96,11 +96,18 @@ xinvdiv DIVB DIVON VDD VSS tavio_supply_inv
 xpabs ABSENT VBAT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnabs ABSENT VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Divider foot
+* The divider returns to VSS through a VDD-gated NMOS. With VDD lost while the divider is
+* closed, the lower divider half lifts FOOT to about VCM within a microsecond and opens
+* both battery switches, where leakage alone at ABSENT takes milliseconds.
+xnfoot FOOT VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Limiter shifter and switch
-* ABSENT forces the shifter into its off state without VDD, so the latch cannot hold the
-* switch on from its last state.
+* ABSENT and FOOT force the shifter into its off state without VDD, so the latch cannot
+* hold the switch on from its last state.
 xlslim ENI LIMON LIMG VDD VBAT VSS tavio_ls
 xnlimoff LIMON ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnlimfoot LIMON FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplim LIMX LIMG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Limiter, 320 kOhm
@@ -118,6 +125,7 @@ xcdec VDEC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=715
 * Divider shifter and switch
 xlsdiv DIVON DIVON_H DIVG VDD VBAT VSS tavio_ls
 xndivoff DIVON_H ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndivfoot DIVON_H FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdiv DIVX DIVG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Divider, 2 x 6 MOhm
@@ -133,7 +141,7 @@ xrdiv8 div7 div8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv9 div8 div9 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv10 div9 div10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv11 div10 div11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrdiv12 div11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdiv12 div11 FOOT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * VCM hold, 60 pF
 * With the 3 MOhm source this settles to 50 mV in about 0.5 ms, and it keeps the charge

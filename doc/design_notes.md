@@ -82,3 +82,43 @@ corners acting on the phase lead.
 The first injection-timing measurement took the nearest local extreme of the coil voltage as the tank
 peak. A late injection clamps the waveform and makes an extreme of its own, so a 1 ns late injection read
 as on time. The peak is now placed midway between the zero crossings around it.
+
+## The power-on delay released the reset on a slow VDD ramp
+
+The first power-on delay was 4 MΩ of res_high_po charging 1.8 pF, which holds EN low for about 5 µs
+after a VDD step. On a 100 µs ramp the capacitor follows VDD, so EN rose at VDD 0.66 V and the always-on
+flip-flops left reset at a supply too low to trust. It is now a level detector: a switched res_high_po
+divider (17 segments of about 0.93 MΩ, SENSE at 8/17 of VDD) drives a long NMOS against an 11 MΩ load,
+and EN stays low until SENSE crosses that NMOS's threshold. The divider is switched off by PD, so in
+power-down it costs only leakage. A PMOS shorts the top segment once the reset is released, which gives
+about 6% of hysteresis.
+
+## The level detector never released at ss_cold
+
+With SENSE at 6/16 of VDD the release was 1.49 V at tt and 1.33 V at ff_hot, and at ss_cold it stayed
+above the 1.62 V supply, so EN never rose. The detector's threshold is an NMOS threshold, which moves
+about 1.2 times from ff_hot to ss_cold. SENSE is now 8/17 of VDD, and the release on a 1 ms ramp is
+1.21 V at tt, 1.31 V at ss_cold and 1.07 V at ff_hot.
+
+## The level detector released at once on a fast VDD step
+
+On a 1 µs ramp the 11 MΩ load and the resistor bodies held DETECT near VSS for microseconds, which reads
+as VDD present, so EN rose at VDD 0.94 V. A 1.8 pF MIM capacitor from DETECT to VDD now lifts DETECT with
+VDD, and only the detector NMOS pulls it down, once SENSE is past its threshold.
+
+## The battery switches stayed closed for milliseconds after VDD was lost
+
+The VDD-absent node ABSENT was lifted by the off-state leakage of a PMOS, which took 1.4 ms at ff_hot and
+3.4 ms at tt, and longer when cold, so the limiter and divider stayed closed long after VDD was gone. The
+divider now returns to VSS through a VDD-gated NMOS, and its foot (FOOT) drives a second pull-down on
+each battery shifter. With VDD gone the lower half of the divider lifts FOOT towards VCM and both switches
+open within 0.7 µs at every corner. FOOT can act only while the divider is closed, so in the first 20
+clocks of wake-up the limiter switch still relies on ABSENT's leakage.
+
+## Moving ABSENT to the divider foot closed the limiter with VDD absent
+
+The first version of that fix used ABSENT itself as the divider foot, with a 1 µm NMOS to VSS in place of
+the weak 0.42/2 µm one. With VDD at 0 V in power-down the stronger NMOS leaked ABSENT down to 0.1 V, the
+limiter shifter came up on from the operating point, and the pd bench drew 8.8 µA from the battery at
+ff_hot (VDD 0 V, VBAT 4.2 V, 70 C). ABSENT and its weak NMOS are back as they were, and FOOT is a node
+of its own, which brought that case back to 0.38 nA.
