@@ -8,7 +8,7 @@
 + v(rst_n)=0.3 v(xrstsync.stage)=0.3
 
 .control
-save v(vdd_pin) v(en) v(rst_n) v(xsupply.detect) v(xsupply.sense) i(vdd)
+save v(vdd_pin) v(en) v(rst_n) v(ready) v(xsupply.detect) v(xsupply.sense) i(vdd)
 run
 meas tran t_en when v(en)=0.6 rise=1
 meas tran vdd_release find v(vdd_pin) at=t_en

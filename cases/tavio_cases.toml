@@ -73,3 +73,8 @@ name = "long_burst"
 deck = "benches/long_burst.sp"
 post = "python3 -m tavio.ppm"
 minutes = 90
+
+[[bench]]
+name = "vdd_ramp_count"
+deck = "benches/vdd_ramp_count.sp"
+minutes = 90

@@ -3,7 +3,7 @@
 CASES := cases/tavio_cases.toml
 CASE_SIM = $(SIGNOFF) sim $(CASES) -j 1
 
-.PHONY: vdd_ramp_case vdd_loss_case overrun_case long_burst_case crossings
+.PHONY: vdd_ramp_case vdd_ramp_count_case vdd_loss_case overrun_case long_burst_case crossings
 
 # power-on reset on 1 us and 1 ms VDD ramps, supply block with its always-on flip-flops
 vdd_ramp_case: setup seq
@@ -12,6 +12,12 @@ vdd_ramp_case: setup seq
 	  $(CASE_SIM) vdd_step --corner $$corner --out build/cases/vdd_step_$$corner | tee build/cases/vdd_step_$$corner.log; \
 	  $(CASE_SIM) vdd_ramp --corner $$corner --out build/cases/vdd_ramp_$$corner | tee build/cases/vdd_ramp_$$corner.log; \
 	done
+	$(CASE_SIM) vdd_step_unreset --corner tt --out build/cases/vdd_step_unreset_tt | tee build/cases/vdd_step_unreset_tt.log
+
+# wake count after a 1 ms VDD ramp, supply block and sequencer
+vdd_ramp_count_case: setup seq
+	@mkdir -p build/cases
+	$(CASE_SIM) vdd_ramp_count --corner tt --out build/cases/vdd_ramp_count_tt | tee build/cases/vdd_ramp_count_tt.log
 
 # battery switches after VDD is lost while awake
 vdd_loss_case: setup seq
