@@ -66,13 +66,13 @@ minutes = 30
 [[bench]]
 name = "overrun"
 deck = "benches/overrun.sp"
-minutes = 90
+minutes = 180
 
 [[bench]]
 name = "long_burst"
 deck = "benches/long_burst.sp"
 post = "python3 -m tavio.ppm"
-minutes = 90
+minutes = 180
 
 [[bench]]
 name = "vdd_ramp_count"

@@ -122,3 +122,13 @@ the weak 0.42/2 µm one. With VDD at 0 V in power-down the stronger NMOS leaked 
 limiter shifter came up on from the operating point, and the pd bench drew 8.8 µA from the battery at
 ff_hot (VDD 0 V, VBAT 4.2 V, 70 C). ABSENT and its weak NMOS are back as they were, and FOOT is a node
 of its own, which brought that case back to 0.38 nA.
+
+## Start-up misses its 2 cycles at every crossing
+
+The crossing runs at ss with typical passives (0 C, VDD 1.62 V, VBAT 3.0 V) and at ff with VDD 1.62 V and
+VBAT 3.0 V at 70 C give 3.08 and 2.36 cycles from enable to 80% of peak in the burst bench, and 4.90 and
+2.92 cycles from the drained decap of the burst_low bench. The two crossings of passives against
+transistors give 3.20 and 2.28 cycles in the burst bench. The cause is the one already listed for the
+sign-off corners: the injection instant moves with the corners (0.11 ns late at the slow crossing and
+0.73 ns early at the fast one, against the ±0.35 ns budget), so the first injections miss the tank peaks.
+No fix is made here, because the loop is being redesigned, and the crossings are to be run again on it.
