@@ -139,7 +139,7 @@ load. The bench now allows 180 minutes.
 
 ### Corner crossings
 
-The crossing runs and their figures are on their own page, doc/crossings.md, which `make crossings` writes
+The crossing runs and their figures are on their own page, Corner crossings, which `make crossings` writes
 (`CROSSING_BENCHES` and `CROSSING_JOBS` choose the benches and how many run at once, at most 2). This
 first pass was run as three invocations of the same script on commit 34a8324. It covers burst at all four
 crossings, burst_low at three (x_ff_passives_high was stopped unfinished), and pd at three
