@@ -19,6 +19,7 @@ $(VENV)/.ready: requirements.txt
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/cases.mk
 
 seq: build/seq/tavio_seq.spice
 
