@@ -225,13 +225,21 @@ figures in the failing case are from the schematic.
    * - V8
      - The power-on delay works only for a VDD step. With a 100 us VDD ramp EN rises at VDD 0.66 V.
      - misbehaves
-     - SUPPLY_FIX_V8
-     - SUPPLY_RUN_V8
+     - tavio_supply holds EN low until a divider of VDD turns on a detector NMOS, at 1.07 V (ff_hot) to
+       1.31 V (ss_cold) on a 1 ms ramp. A 1.8 pF capacitor keeps the detector's output high through a
+       fast step, and PD switches the divider off, so power-down adds only leakage. Awake, the
+       detector draws 220 to 330 nA from VDD.
+     - make vdd_ramp_case (1 us and 1 ms ramps on the supply block with its always-on flip-flops
+       starting at 1, at three corners; doc/cases.md). READY through the whole count on a ramp is
+       not run yet (listed as vdd_ramp_count_case)
    * - V9
      - With VDD lost while awake the battery switches stay closed for 1.4 ms (ff_hot) to 3.4 ms (tt).
      - drains the battery outside the rows
-     - SUPPLY_FIX_V9
-     - SUPPLY_RUN_V9
+     - The divider returns to VSS through a VDD-gated NMOS, and its foot pulls down both battery
+       shifters once VDD is gone. Before the divider closes, the limiter switch still opens only by
+       leakage (listed as vdd_loss_wake).
+     - make vdd_loss_case: the switches open 0.20 us (tt), 0.59 us (ss_cold) and 0.12 us (ff_hot)
+       after VDD is lost, against a 20 us bound (doc/cases.md)
    * - V10
      - The model's planted fault (the divider ten times short) adds only about 12 uW and would not reach
        the average-power limit.
