@@ -71,8 +71,9 @@ First review
        near 54%.
      - blocks eff_typ
      - The bridge is sized for energy (PMOS about 100 um, NMOS about 340 um on VDDI gates).
-     - eff_typ and eff_stretch (64.5% at tt); the PMOS width sweep is not built yet (listed as
-       pmos_sweep)
+     - eff_typ and eff_stretch; make pmos_sweep (60 to 140 um at tt on the schematic, in
+       doc/pmos_sweep.md: efficiency 63.7 to 66.1%, and 100 um is the narrowest that starts within
+       1.9 cycles)
    * - R8
      - A burst bench that starts with the start capacitors charged by the operating point leaves the
        kick's energy out of the decap energy.
@@ -90,7 +91,8 @@ First review
      - With 1.2 pF on each coil node plus pads and bond wires the carrier falls to 108.4 MHz.
      - margin
      - At most 0.8 pF of device and wiring capacitance on each coil node.
-     - main_carrier, 110.2 MHz at tt on the schematic with estimated wire loads (extracted once drawn)
+     - main_carrier, simulated with the H-bridge, start-up switches and comparator extracted; the
+       pulse generator is not drawn yet
    * - R11
      - Start capacitors of 5 to 8 pF reach only 20 to 30% of full swing.
      - plan was wrong
@@ -135,7 +137,7 @@ Second review
      - misbehaves
      - tavio_supply holds EN low for about 3 us after VDD reaches 1.6 V (4 MOhm of res_high_po on
        1.8 pF), and EN clears the always-on flip-flops.
-     - not yet: the run in which VDD rises with PD low is listed as vdd_ramp_case
+     - superseded by V8: the power-on reset now senses the VDD level (make vdd_ramp_case)
    * - S3
      - A 1.6 us burst timer can expire at 1.12 to 1.19 us at the fast corner and cut a legal 1320 ns
        burst, and the overrun hold then costs the next pulse too.
