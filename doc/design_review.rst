@@ -135,8 +135,8 @@ Second review
      - VDD rises with PD already low, so the always-on flip-flops never see a clear and can power up
        released.
      - misbehaves
-     - tavio_supply holds EN low for about 3 us after VDD reaches 1.6 V (4 MOhm of res_high_po on
-       1.8 pF), and EN clears the always-on flip-flops.
+     - tavio_supply holds EN low until VDD is high enough (see V8), and EN clears the always-on
+       flip-flops.
      - superseded by V8: the power-on reset now senses the VDD level (make vdd_ramp_case)
    * - S3
      - A 1.6 us burst timer can expire at 1.12 to 1.19 us at the fast corner and cut a legal 1320 ns
