@@ -21,59 +21,22 @@ xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 
 .subckt tavio_supply VBAT VDEC VDD VDDI VSS VCM COILP COILN PD DIV_EN READY_I READY EN
 
-* Power-on reset
-* The VDD sense divider is switched off in power-down. SENSE then sits at VSS and
-* DETECT at VDD, so the reset holds in power-down and costs only leakage there.
-xpsense SENSE_TOP PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrsense1 SENSE_TOP sense1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense2 sense1 sense2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense3 sense2 sense3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense4 sense3 sense4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense5 sense4 sense5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense6 sense5 sense6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense7 sense6 sense7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense8 sense7 sense8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense9 sense8 SENSE VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense10 SENSE sense10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense11 sense10 sense11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense12 sense11 sense12 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense13 sense12 sense13 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense14 sense13 sense14 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense15 sense14 sense15 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense16 sense15 sense16 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsense17 sense16 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-
-* Hysteresis
-* Once HOLD falls the top segment is shorted, which lifts SENSE by about 6% and keeps
-* the detector from chattering on a slow ramp.
-xphyst sense1 HOLD SENSE_TOP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Threshold detector
-xndetect DETECT SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrload1 VDD load1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload2 load1 load2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload3 load2 load3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload4 load3 load4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload5 load4 load5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload6 load5 load6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload7 load6 load7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload8 load7 load8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload9 load8 load9 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload10 load9 load10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload11 load10 load11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrload12 load11 DETECT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-
-* Couple DETECT to VDD
-* On a fast VDD step the 11 MOhm load lags far behind, and DETECT would start low and
-* release the reset at once. The capacitor lifts it with VDD, and the detector then pulls
-* it down only once SENSE has crossed its threshold.
-xcdetect DETECT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xinvdetect DETECT VDD_OK VDD VSS tavio_supply_inv
-xinvhold VDD_OK HOLD VDD VSS tavio_supply_inv
+* Power-on delay
+* 4 MOhm and 1.8 pF keep EN low for about 5 us after VDD rises. Long-channel PMOS
+* sources were tried and conduct far more than their length suggests in these models.
+* The capacitor is already charged in power-down, so it costs no static current.
+xrpor1 VDD por1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpor2 por1 por2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpor3 por2 por3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpor4 por3 PORC VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xcpor PORC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Weak NMOS lifts the threshold to about 1.1 V and limits the crowbar current while PORC ramps.
+xppend PEND PORC VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnpend PEND PORC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Enable
-xnorenable PD HOLD ENI VDD VSS tavio_supply_nor2
-xinvenable ENI ENB VDD VSS tavio_supply_inv
+xnoren PD PEND ENI VDD VSS tavio_supply_nor2
+xinvenb ENI ENB VDD VSS tavio_supply_inv
 xinven ENB EN VDD VSS tavio_supply_inv
 
 * Header and VDDI pull-down
@@ -96,18 +59,11 @@ xinvdiv DIVB DIVON VDD VSS tavio_supply_inv
 xpabs ABSENT VBAT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnabs ABSENT VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Divider foot
-* The divider returns to VSS through a VDD-gated NMOS. With VDD lost while the divider is
-* closed, the lower divider half lifts FOOT to about VCM within a microsecond and opens
-* both battery switches, where leakage alone at ABSENT takes milliseconds.
-xnfoot FOOT VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * Limiter shifter and switch
-* ABSENT and FOOT force the shifter into its off state without VDD, so the latch cannot
-* hold the switch on from its last state.
+* ABSENT forces the shifter into its off state without VDD, so the latch cannot hold the
+* switch on from its last state.
 xlslim ENI LIMON LIMG VDD VBAT VSS tavio_ls
 xnlimoff LIMON ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnlimfoot LIMON FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplim LIMX LIMG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Limiter, 320 kOhm
@@ -125,7 +81,6 @@ xcdec VDEC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=715
 * Divider shifter and switch
 xlsdiv DIVON DIVON_H DIVG VDD VBAT VSS tavio_ls
 xndivoff DIVON_H ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndivfoot DIVON_H FOOT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdiv DIVX DIVG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Divider, 2 x 6 MOhm
@@ -141,7 +96,7 @@ xrdiv8 div7 div8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv9 div8 div9 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv10 div9 div10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv11 div10 div11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrdiv12 div11 FOOT VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrdiv12 div11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * VCM hold, 60 pF
 * With the 3 MOhm source this settles to 50 mV in about 0.5 ms, and it keeps the charge

@@ -135,9 +135,9 @@ Second review
      - VDD rises with PD already low, so the always-on flip-flops never see a clear and can power up
        released.
      - misbehaves
-     - tavio_supply holds EN low until VDD is high enough (see V8), and EN clears the always-on
-       flip-flops.
-     - superseded by V8: the power-on reset now senses the VDD level (make vdd_ramp_case)
+     - tavio_supply holds EN low for about 3 us after VDD reaches 1.6 V (4 MOhm of res_high_po on
+       1.8 pF), and EN clears the always-on flip-flops.
+     - not yet: a VDD ramp is V8, which is open (listed as vdd_ramp_case)
    * - S3
      - A 1.6 us burst timer can expire at 1.12 to 1.19 us at the fast corner and cut a legal 1320 ns
        burst, and the overrun hold then costs the next pulse too.
@@ -227,21 +227,17 @@ figures in the failing case are from the schematic.
    * - V8
      - The power-on delay works only for a VDD step. With a 100 us VDD ramp EN rises at VDD 0.66 V.
      - misbehaves
-     - tavio_supply holds EN low until a divider of VDD turns on a detector NMOS, at 1.07 V (ff_hot) to
-       1.31 V (ss_cold) on a 1 ms ramp. A 1.8 pF capacitor keeps the detector's output high through a
-       fast step, and PD switches the divider off, so power-down adds only leakage. Awake, the
-       detector draws 220 to 330 nA from VDD.
-     - make vdd_ramp_case (1 us and 1 ms ramps on the supply block with its always-on flip-flops
-       starting at 1, at three corners; doc/cases.md). READY through the whole count on a ramp is
-       not run yet (listed as vdd_ramp_count_case)
+     - Not fixed. A level-sensing power-on reset (a VDD divider into a detector NMOS, released at 1.07 V
+       to 1.31 V on a 1 ms ramp) was built and recorded, then withdrawn, because in the packet bench its
+       switch-on spike took the peak battery current to 15.14 uA at ff_hot, past the 15 uA row that the
+       RC delay meets (design notes).
+     - make vdd_ramp_case and doc/cases.md record the withdrawn design; listed as vdd_ramp_case
    * - V9
      - With VDD lost while awake the battery switches stay closed for 1.4 ms (ff_hot) to 3.4 ms (tt).
      - drains the battery outside the rows
-     - The divider returns to VSS through a VDD-gated NMOS, and its foot pulls down both battery
-       shifters once VDD is gone. Before the divider closes, the limiter switch still opens only by
-       leakage (listed as vdd_loss_wake).
-     - make vdd_loss_case: the switches open 0.20 us (tt), 0.59 us (ss_cold) and 0.12 us (ff_hot)
-       after VDD is lost, against a 20 us bound (doc/cases.md)
+     - Not fixed. A VDD-gated divider foot that opened the switches in 0.12 to 0.59 us was withdrawn with
+       the power-on reset of V8.
+     - make vdd_loss_case and doc/cases.md record the withdrawn design; listed as vdd_loss_case
    * - V10
      - The model's planted fault (the divider ten times short) adds only about 12 uW and would not reach
        the average-power limit.

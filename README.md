@@ -14,79 +14,105 @@ Sensor Nodes" (Section IV-A), re-designed for SKY130.
 
 ```
  VBAT ──┬─[switch]─[limiter 320k]─┬─ VDEC ══ decap 1.3 nF
-        └─[switch]─[divider 12M]──┼─ VCM ══ hold 60 pF ─[2 x 100k]─ COILP, COILN
+        └─[switch]─[divider]──────┼─ VCM ══ hold cap ─[2 x 500k]─ COILP, COILN
  VDD ───[header, off in power-down]─ VDDI
  VDD (always on): power-on delay, EN = VDD present and PD low, READY gate, reset synchroniser
 
  CLK, PD ─► tavio_seq ── ARM, DIV_EN, READY ◄── BURST, OVERRUN ── tavio_ctrl
  PPM_EN ─────────────────────────────────────────────────────────► tavio_ctrl ─► START, LOOP
-   START: tavio_startup kicks the tank (C1 at 0 V, C2 at VDEC), tavio_comp watches COILN cross COILP
+   START: tavio_startup kicks the tank through tavio_start_switches (C1 at 0 V, C2 at VDEC),
+          tavio_comp watches COILN cross COILP
    LOOP:  tavio_pulsegen senses the tank peaks ─► tavio_drv ─► tavio_hbridge (4 x g5v0d10v5, 1.0 pF)
                                           COILP ══ coil 200 nH, 9.1 pF, Q 20 (off-chip) ══ COILN
 ```
 
+The H-bridge, the start-up switches and the comparator are drawn (layout/tavio_layout.py), and every bench
+of the macro simulates their extraction. The pulse generator is not drawn yet, and the other blocks stay
+schematics with estimated wire loads.
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, so nothing is extracted), simulated
-in ngspice by `signoff run signoff/tavio.toml` on the commit that added this table (the bench folders
-are `build/signoff/tavio/spec/BENCH/CORNER`). The tt column is the typical corner, and the worst column
-names the corner that set it. Rows marked pending are on the pending list with their reasons. The ppm
-rows were taken again at every corner after the packet bench moved to ngspice's default tolerance:
-the same figures within 1 mV and 0.01 µA, except main_bursts (0% at tt, where both bursts now start in
-2.42 and 2.44 cycles, and 50% at ff_hot).
+The extracted figures come from `.ci/run` on a fresh clone of commit c1b11a1, in which every bench
+simulates the H-bridge, the start-up switches and the comparator from their extraction and the rest of the
+macro from its schematic. The schematic figures come from `signoff sim ... --schematic` on commit 5736057
+(burst benches) and from the packet bench on commit c407756, before the power-on reset changed (packet);
+the drawn blocks' schematics carry no estimated wire loads any more. A blank cell was not run.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| startup: enable to 80% of peak | at most 2 cycles | 1.87 | 3.68 at ss_cold | pending |
-| eff_typ: injection efficiency at tt | at least 55% | 64.5% | | met |
-| eff_all: efficiency over 8 mismatch samples | at least 45% | 64.2% (worst sample) | | met |
-| eff_corners: efficiency at every corner (own row) | at least 45% | 64.5% | 54.6% at ss_cold | met |
-| eff_stretch: efficiency at tt, stretch goal | at least 62% | 64.5% | | met |
-| amp_end: amplitude at the end of 800 ns | at least 60% | 87.2% | 73.8% at ss_cold | met |
-| main_carrier: carrier of the whole circuit | 107.5 to 116.5 MHz | 110.2 MHz | | met |
-| wake: power-down release to settled | at most 2 ms | 1.35 ms | 1.73 ms at ss_cold | met |
-| ibat_peak: battery current while refilling | at most 15 µA | 10.1 µA | 14.07 µA at ff_hot | met |
-| ibat_avg: battery current once settled | at most 1 µA | 0.42 µA | 0.46 µA at ss_cold | met |
-| cm_before_pulse: coil common mode before each enable | at most 50 mV | 3.0 mV | 42.9 mV at ff_hot | met |
-| main_bursts: enables giving a full burst | 100% | 0% | 0% at tt and ss_cold, 50% at ff_hot | pending |
-| pd_current: power-down current at 70 C | at most 100 nA | 7.3 nA | 8.5 nA at ff_hot | met |
-| pd_vdd_absent: VDD at 0 V, VBAT 4.2 V, 70 C (own row) | at most 100 nA | 0.16 nA | 0.38 nA at ff_hot | met |
-| long_burst_overrun: a 1320 ns enable sets OVERRUN (own row) | never | no | | met |
-| burst_timer: stuck enable to OVERRUN (own row) | 1.4 to 2.6 µs | 1.97 µs | 1.59 µs at ff_hot | met |
-| low_vdec_startup: 1320 ns burst from a drained decap (own row) | at most 2 cycles | 2.38 | 6.02 at ss_cold | pending |
-| model_match, avg_power | 10%, 25 µW | | | pending, the model is not built |
-| seq_bench, seq_reset, flow rows | | | | pending, not built |
+| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Status |
+|---|---|---|---|---|---|---|---|---|
+| startup: enable to 80% of peak (cycles) | at most 2 | 1.86 | 1.92 | 3.56 | 3.72 | 2.20 | 2.25 | pending |
+| eff_typ: injection efficiency at tt | at least 55% | 65.6% | 64.8% | | | | | met |
+| eff_all: 8 mismatch samples at tt, worst | at least 45% | | 64.6% | | | | | met |
+| eff_corners: efficiency at every corner (own row) | at least 45% | 65.6% | 64.8% | 55.3% | 54.6% | 62.4% | 61.7% | met |
+| eff_stretch: efficiency at tt, stretch | at least 62% | 65.6% | 64.8% | | | | | met |
+| amp_end: amplitude at the end of 800 ns | at least 60% | 87.5% | 87.3% | 74.1% | 73.7% | 85.7% | 85.6% | met |
+| main_carrier: carrier (MHz) | 107.5 to 116.5 at tt | 110.41 | 109.81 | 105.24 | 104.73 | 112.30 | 111.71 | met |
+| sense_stability: extra injection pulses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| rail_excursion: coil beyond VSS or VDEC (own row, V) | at most 0.3 | 0.29 | 0.29 | 0.79 | 1.05 | 0.41 | 0.19 | pending |
+| low_vdec_startup: 1320 ns from a drained decap (own row, cycles) | at most 2 | 2.37 | 2.40 | 5.40 | 5.05 | 2.27 | 2.30 | pending |
+| wake: PD release to settled (ms) | at most 2 | 1.353 | 1.356 | 1.729 | 1.735 | | 1.027 | met |
+| ibat_peak: battery current while refilling (µA) | at most 15 | 10.12 | 10.12 | 7.29 | 7.30 | | 15.14 | see below |
+| ibat_avg: battery current once settled (µA) | at most 1 | 0.415 | 0.416 | 0.459 | 0.461 | | 0.436 | met |
+| cm_before_pulse: common-mode error (mV) | at most 50 | 3.0 | 3.1 | 6.3 | 5.2 | | 43.2 | met |
+| main_bursts: enables giving a full burst | 100% | 50% | 50% | 0% | 0% | | 0% | pending |
+| pd_current: power-down at 70 C, worst supplies (nA) | at most 100 | | 7.24 | | 6.86 | | 8.40 | met |
+| pd_vdd_absent: VDD 0 V, VBAT 4.2 V, 70 C (own row, nA) | at most 100 | | 0.16 | | 0.08 | | 0.38 | met |
+| burst_timer: stuck enable to OVERRUN (own row, µs) | 1.4 to 2.6 | | 1.970 | | 2.323 | | 1.596 | met |
+| long_burst_overrun: 1320 ns enable sets OVERRUN (own row) | never | | no | | no | | no | met |
+| model_match, avg_power | 10%, 25 µW | | | | | | | pending, the model is not built |
+| seq_bench, seq_reset, flow rows | | | | | | | | pending, not built |
 
-At tt the burst draws 2.16 nJ from the decap and puts 1.39 nJ into the coil's loss, with a peak
-differential swing of 3.30 V from a 3.6 V decap. The planted fault (the diagonals' gate pulses swapped
-at the drivers) is caught by eff_typ, which falls to 3%.
+At tt the extracted burst draws 2.17 nJ from the decap and 0.88 nJ from VDD, and puts 1.41 nJ into the
+coil's loss with a peak differential swing of 3.29 V from a 3.6 V decap. Start-up misses its 2 cycles at
+ss_cold and ff_hot because the injection instant does not follow the tank over the corners (0.4 ns late at
+ss_cold, 0.8 ns early at ff_hot) and the kick's own half cycle gets no injection. The loop was redesigned
+five times to fix that, and each attempt started later than the first cut (doc/design_notes.md), so the
+first cut is kept and the rows stay on the pending list. The planted circuit fault (the diagonals' gate
+pulses swapped at the drivers) is caught by eff_typ, and the planted layout fault (a comparator gate tied
+to the wrong net in the layout script) by LVS.
+
+The packet and pd figures above were taken with a power-on reset that senses the VDD level. In that run
+the peak battery current at ff_hot was 15.14 µA, a spike at the moment EN rises, against the 15 µA row
+that the RC power-on delay meets (14.07 µA in the previous landing's packet run). The level-sensing reset
+was therefore withdrawn, and the macro in this tree has the RC delay again (doc/design_notes.md).
+
+CI took CI_MINUTES minutes of wall time on 8 cores, over the 40 minutes aimed at. The packet bench sets it:
+about 70 CPU-minutes a corner on a loaded machine, most of it the clock edges drawn in 100 ps segments
+through the 2.2 ms wake-up, and signoff starts it only after the first eight burst runs.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
-the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run.
+the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run. The drawn
+blocks have their own configurations (signoff/tavio_hbridge.toml, tavio_start_switches.toml,
+tavio_comp.toml), which check DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and one row
+on the block alone.
 
 ## Getting started
 
 The project needs the machine's `signoff` command (the sign-off tool that judges every row), ngspice,
-Yosys, Python 3 and the SKY130 kit under `PDK_ROOT`. Everything else is installed by the two commands
-below, which also do all set-up on a fresh machine.
+Yosys, KLayout's Python module, Magic, Netgen, Python 3 and the SKY130 kit under `PDK_ROOT`. Everything else
+is installed by the two commands below, which also do all set-up on a fresh machine.
 
 ```
 make burst   # one burst at typical: its figures, and build/burst_tt.png
-make test    # unit tests, then signoff run on every configuration in signoff/
+make test    # unit tests, the layouts, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` runs `make test`, prints the pending list and the wall time, and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+`.ci/run` runs `make test`, prints each bench's wall time, the pending list and the whole wall time, and
+fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Longer runs are make targets outside CI, and their results are
+recorded in doc/: `make pmos_sweep`, `make vdd_ramp_case`, `make vdd_loss_case`, `make overrun_case`,
+`make long_burst_case` and `make crossings`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the two levels above them (tavio_core, tavio) |
+| layout/ | the klayout.db script that draws the H-bridge, the start-up switches and the comparator |
 | rtl/ | the sequencer in SystemVerilog |
-| scripts/, mk/ | synthesis of the sequencer to sky130_fd_sc_hd cells and its SPICE netlist |
-| benches/ | ngspice decks (burst, ppm, pd) and the coil fixture |
+| scripts/, mk/ | sequencer synthesis, sign-off of every configuration, bench times, sweeps and cases |
+| benches/ | ngspice decks of the macro, of the drawn blocks and of the kept cases, and the coil fixture |
 | tavio/ | Python measurement code run after each bench, and the burst plot |
 | tests/ | unit tests of the measurement code, synthetic cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| cases/ | the configuration of the kept cases and crossings, which CI does not run |
+| doc/ | datasheet, design review, design notes, kept cases, crossings, sweep and layout pictures |

@@ -1,5 +1,10 @@
 # Supply cases
 
+The power-on reset and the divider foot described here were withdrawn after these runs, because the
+packet bench at ff_hot then read a peak battery current of 15.14 µA against the 15 µA row. The macro's
+supply is back to the RC power-on delay, so the case targets now run on that supply, and the figures
+below belong to the commits they name.
+
 This page records the power-on reset, the VDD-loss behaviour of the battery switches, and the kept cases
 that run outside CI. Every figure is from the schematic, on one ngspice thread, through `signoff sim` with
 the configuration `cases/tavio_cases.toml`, which includes the sign-off configuration and adds the case

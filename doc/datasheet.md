@@ -42,34 +42,38 @@ through the limiter.
 
 ## Performance
 
-The figures are from the schematic, simulated by `signoff run signoff/tavio.toml` on the commit that
-added this table, at tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C) unless a corner is named. Corners are
-ss_cold (ss, res and cap high, VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap
-low, VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
+The figures below come from `.ci/run` on a fresh clone of commit c1b11a1, in which the H-bridge, the
+start-up switches and the comparator are simulated from their extraction and the rest of the macro from
+its schematic. Corners are tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C), ss_cold (ss, res and cap high,
+VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap low, VBAT 4.2 V behind 10 kΩ, VDD
+1.98 V, 70 C).
 
 | Parameter | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Carrier frequency | 110.2 MHz | 105.1 MHz | 112.1 MHz | 107.5 to 116.5 MHz at tt |
-| Peak differential swing | 3.30 V | 3.56 V | 3.90 V | |
-| Enable to 80% of peak | 1.87 cycles | 3.68 cycles | 1.79 cycles | 2 cycles |
-| Injection efficiency | 64.5% | 54.6% | 61.3% | 55% at tt, 45% everywhere |
-| Amplitude at the end of 800 ns | 87.2% | 73.8% | 85.7% | 60% |
-| Injection start against the tank peak (median) | -0.40 ns | +0.39 ns | -0.85 ns | ±0.35 ns budget |
-| Decap energy per 800 ns burst | 2.16 nJ | 2.79 nJ | 2.95 nJ | |
-| VDD energy per burst | 0.86 nJ | 0.55 nJ | 1.40 nJ | 1 nJ budget |
-| Wake-up from an empty decap | 1.35 ms | 1.73 ms | 1.02 ms | 2 ms |
-| Peak battery current while refilling | 10.1 µA | 7.3 µA | 14.1 µA | 15 µA |
-| Battery current once settled | 0.42 µA | 0.46 µA | 0.43 µA | 1 µA |
-| Coil common-mode error before an enable | 3.0 mV | 5.8 mV | 42.9 mV | 50 mV |
-| Power-down current at 70 C, worst supplies | 7.3 nA | 7.0 nA | 8.5 nA | 100 nA |
-| Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.59 µs | at least 1.4 µs |
+| Carrier frequency | 109.8 MHz | 104.7 MHz | 111.7 MHz | 107.5 to 116.5 MHz at tt |
+| Peak differential swing | 3.29 V | 3.54 V | 3.91 V | |
+| Enable to 80% of peak | 1.92 cycles | 3.72 cycles | 2.25 cycles | 2 cycles |
+| Injection efficiency | 64.8% | 54.6% | 61.7% | 55% at tt, 45% everywhere |
+| Amplitude at the end of 800 ns | 87.3% | 73.7% | 85.6% | 60% |
+| Coil terminal beyond VSS or VDEC | 0.29 V | 1.05 V | 0.19 V | 0.3 V |
+| Injection start against the tank peak, A and B (median) | -0.40, -0.50 ns | +0.41, +0.30 ns | -0.82, -0.87 ns | ±0.35 ns budget |
+| Decap energy per 800 ns burst | 2.17 nJ | 2.78 nJ | 2.95 nJ | |
+| VDD energy per burst | 0.88 nJ | 0.56 nJ | 1.42 nJ | 1 nJ budget |
+| Wake-up from an empty decap | 1.36 ms | 1.74 ms | 1.03 ms | 2 ms |
+| Peak battery current while refilling | 10.1 µA | 7.3 µA | 15.1 µA | 15 µA |
+| Battery current once settled | 0.42 µA | 0.46 µA | 0.44 µA | 1 µA |
+| Coil common-mode error before an enable | 3.1 mV | 5.2 mV | 43.2 mV | 50 mV |
+| Power-down current at 70 C, worst supplies | 7.2 nA | 6.9 nA | 8.4 nA | 100 nA |
+| Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.60 µs | 1.4 to 2.6 µs |
 
-The wake-up, battery-current and common-mode figures come from the packet bench at reltol 1e-4. The
-bench now runs at ngspice's default tolerance, which gave the same figures at every corner.
-Start-up at ss_cold misses its limit, because the injection instant does not yet track the tank over
-process and temperature, and the ff_hot start-up has little margin (see the pending list).
+Start-up misses its limit at ss_cold and ff_hot, because the injection instant does not yet follow the
+tank over process and temperature and the kick's own half cycle gets no injection. The coil terminals go
+past the rails at ss_cold for the same reason. Both are on the pending list. The wake-up, battery-current,
+common-mode and power-down figures were taken with a level-sensing power-on reset that was withdrawn
+afterwards, because its switch-on spike took the peak battery current at ff_hot to 15.1 µA. With the RC
+power-on delay that the macro has now, the previous release read 14.07 µA there.
 The plot below shows the tt burst: the whole burst, its first 50 ns with the NMOS gate pulses of the two
-diagonals, and the decap droop. It is written by `python3 -m tavio.plot` from the burst bench's run.
+diagonals, and the decap droop. It is written by `python3 -m tavio.plot` from the burst bench's tt run in that same .ci/run.
 
 ![Burst at tt](burst_tt.png)
 

@@ -256,3 +256,12 @@ transistors give 3.20 and 2.28 cycles in the burst bench. The cause is the one a
 sign-off corners: the injection instant moves with the corners (0.11 ns late at the slow crossing and
 0.73 ns early at the fast one, against the ±0.35 ns budget), so the first injections miss the tank peaks.
 No fix is made here, because the loop is being redesigned, and the crossings are to be run again on it.
+
+## The level-sensing reset raised the battery's switch-on spike
+
+With the level-sensing power-on reset and the divider foot in the supply, the packet bench at ff_hot read
+a peak battery current of 15.14 µA, against 14.07 µA with the RC power-on delay and a 15 µA row. The
+peak is a single spike at the moment EN rises, 2.4 µs after PD is released, on top of the limiter's
+14.05 µA. The cause inside the new supply was not found in the time available, so the supply went back
+to the RC delay and both fixes are open again. The figures of the withdrawn design stay in the kept-case
+records.
