@@ -252,8 +252,10 @@ figures in the failing case are from the schematic.
      - The packet bench is listed first so that it starts first, drops the flat clock points, caps its
        step at 2.5 us and sends a 150 ns second enable. The burst benches run on KLU with a 25 ps cap,
        the timer bench stops 3 us after the stuck enable, and the pd bench saves only the two supply
-       currents. The settings were compared with the committed ones at every corner (design notes).
-     - .ci/run prints each bench's wall time and the whole
+       currents. The burst settings were compared with the committed ones at every corner, the packet's only
+       in part (design notes).
+     - .ci/run prints each bench's wall time and the whole. Not met: the fresh-clone run took 97 minutes,
+       78.5 of them in the packet bench (listed as ci_time)
    * - V12
      - The README and datasheet figures named the commit that added the table rather than the run that
        made them, and some were stale.

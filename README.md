@@ -35,8 +35,9 @@ schematics with estimated wire loads.
 The extracted figures come from `.ci/run` on a fresh clone of commit c1b11a1, in which every bench
 simulates the H-bridge, the start-up switches and the comparator from their extraction and the rest of the
 macro from its schematic. The schematic figures come from `signoff sim ... --schematic` on commit 5736057
-(burst benches) and from the packet bench on commit c407756, before the power-on reset changed (packet);
-the drawn blocks' schematics carry no estimated wire loads any more. A blank cell was not run.
+(burst benches) and from the packet bench on commit c407756 (packet); the drawn blocks' schematics carry no
+estimated wire loads any more. signoff itself labels the extracted column "schematic", because the other
+blocks still are. A blank cell was not run.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -76,9 +77,10 @@ the peak battery current at ff_hot was 15.14 µA, a spike at the moment EN rises
 that the RC power-on delay meets (14.07 µA in the previous landing's packet run). The level-sensing reset
 was therefore withdrawn, and the macro in this tree has the RC delay again (doc/design_notes.md).
 
-CI took CI_MINUTES minutes of wall time on 8 cores, over the 40 minutes aimed at. The packet bench sets it:
-about 70 CPU-minutes a corner on a loaded machine, most of it the clock edges drawn in 100 ps segments
-through the 2.2 ms wake-up, and signoff starts it only after the first eight burst runs.
+That `.ci/run` took 5804 s (97 minutes) of wall time on 8 cores, far over the 40 minutes aimed at and the
+60 allowed. The packet bench sets it: 78.5 minutes a corner, most of it the clock edges drawn in 100 ps
+segments through the 2.2 ms wake-up, and signoff starts it only after the first eight burst runs and runs
+the planted fault after it. It is on the pending list as ci_time.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run. The drawn

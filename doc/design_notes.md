@@ -265,3 +265,17 @@ peak is a single spike at the moment EN rises, 2.4 µs after PD is released, on 
 14.05 µA. The cause inside the new supply was not found in the time available, so the supply went back
 to the RC delay and both fixes are open again. The figures of the withdrawn design stay in the kept-case
 records.
+
+## Lighter bench settings against the committed ones
+
+The burst bench on KLU with a 25 ps step cap was run against the committed 10 ps cap on the schematic at
+every corner. Start-up moved by at most 0.0024 cycles (3.5814 to 3.5838 at ss_cold), efficiency by at
+most 0.13%, the amplitude at the end by at most 0.17% and the carrier by 0.02%. The rail excursion moved
+by 1.6% at ss_cold (0.816 to 0.830 V) and 2.5% at ff_hot (0.371 to 0.362 V), and the injection timing by
+up to 23 ps at ff_hot, so those two figures do not meet the 0.5% rule at 25 ps. The timer bench keeps its
+tolerance and 50 ps cap and only stops at 4.8 µs, which moves nothing before that time, and it read 1.970,
+2.323 and 1.596 µs against 1.97, 2.32 and 1.59 µs before. The packet bench's committed deck did not run to
+its end in this session (two runs were stopped to free the cores and the ff_hot run at 73 CPU-minutes), so
+its new deck was compared only with the previous release's printed figures at tt and ss_cold (wake-up,
+peak and settled battery current, common mode), which it matched to the printed digits. The pd bench now
+saves only the two supply currents, which changes no computed value.
