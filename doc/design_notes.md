@@ -151,7 +151,7 @@ NMOS hold has to stay short until the tank swings near the rails.
 
 ## The common-mode step reached SENSE through the phase-lead resistors
 
-The lead and lag resistors of the trim network, 50 µS together at the nominal code, carry a common-mode
+The phase-lead and phase-lag resistors of the trim network, 50 µS together at the nominal code, carry a common-mode
 step into SENSE, and their block caps kept it there for their time constant. With 25 ns block caps EDGE
 stuck for 10 ns after the first injection at ss_cold, with 8 ns block caps it still stuck for 8 ns at
 tt, and 2.5 ns block caps did not bring the start-up below 3.8 cycles. A trim network that rejects the common mode (mirrored networks into a differential
