@@ -74,7 +74,8 @@ to the wrong net in the layout script) by LVS.
 
 The packet and pd figures above were taken with a power-on reset that senses the VDD level. In that run
 the peak battery current at ff_hot was 15.14 µA, a spike at the moment EN rises, against the 15 µA row
-that the RC power-on delay meets (14.07 µA in the previous landing's packet run). The level-sensing reset
+that the RC power-on delay meets (14.07 µA in the previous landing's packet run, and 14.07 µA in the
+first 150 µs of the packet deck at ff_hot on this tree, where the peak falls). The level-sensing reset
 was therefore withdrawn, and the macro in this tree has the RC delay again (doc/design_notes.md).
 
 That `.ci/run` took 5804 s (97 minutes) of wall time on 8 cores, far over the 40 minutes aimed at and the
