@@ -177,10 +177,9 @@ def tank_peaks(time, diff, start, stop, sign):
     return middles[sign * level > 0]
 
 
-def injection_errors(time, diff, gate, threshold, start, stop, sign):
-    """Injection starts (gate rising) against the nearest tank peak of the given polarity."""
-    edges = crossings(time, gate, threshold, True)
-    edges = edges[(edges > start) & (edges < stop)]
+def injection_errors(time, diff, rises, start, stop, sign):
+    """Injection starts (gate rising edges) inside a window against the nearest tank peak of the given polarity."""
+    edges = rises[(rises > start) & (rises < stop)]
     peak_times = tank_peaks(time, diff, start - 10e-9, stop + 10e-9, sign)
     if not len(edges) or not len(peak_times):
         return np.array([])
@@ -276,8 +275,8 @@ def measure(table, vdd):
     extra = extra_pulse_count(turns, edges)
 
     # timing of the tank-triggered pulses against the peaks, start-up included
-    inj_a = injection_errors(time, diff, table["gna"], half, first_zero, t_fall, 1)
-    inj_b = injection_errors(time, diff, table["gnb"], half, first_zero, t_fall, -1)
+    inj_a = injection_errors(time, diff, rises_a, first_zero, t_fall, 1)
+    inj_b = injection_errors(time, diff, rises_b, first_zero, t_fall, -1)
 
     # open-loop pulses against the kick's peak, a quarter period before the first zero crossing
     opened = edges[edges < first_zero]
