@@ -279,3 +279,32 @@ its end in this session (two runs were stopped to free the cores and the ff_hot 
 its new deck was compared only with the previous release's printed figures at tt and ss_cold (wake-up,
 peak and settled battery current, common mode), which it matched to the printed digits. The pd bench now
 saves only the two supply currents, which changes no computed value.
+
+## The second enable of a packet starts from a decap still low
+
+In the packet bench at tt the 150 ns enable takes 2.31 cycles to reach 80% of its peak, against 1.90 for
+the 800 ns enable (run ppmnew_tt, schematic with the three drawn blocks extracted). VDEC is 3.29 V before
+the second enable and 3.56 V before the first, because 250 µs of recharge through the battery limiter does
+not refill the decap after an 800 ns burst. The kick and every early injection scale with VDEC, and the
+fourth tank peak, which decides the 2-cycle test, reaches 78.9% of the burst's peak instead of 80.8%. The
+second burst therefore misses for the same reason as burst_low, and the fix is the faster start-up that
+the loop redesign is for.
+
+## Larger start capacitors gain little
+
+With the start capacitors doubled to 14.4 pF each, outside the architecture's 5 to 8 pF budget, the
+burst bench at tt read 1.86 cycles to 80% of peak against 1.92, efficiency 64.56% against 64.8%, and a
+rail excursion of 0.29 V (schematic with the three drawn blocks extracted, one run at tt only). The gain is
+less than the 0.4 cycle that the misplaced first injections cost, so the capacitors stay at 7.2 pF.
+
+## A single fast clock edge halves the packet bench's wake-up cost
+
+The packet bench's wake-up alone (PD release to READY, 1.93 ms, no enables) was run with three clock
+shapes. The committed edge of 20 segments of 100 ps took 333,710 iterations at tt. A single 100 ps edge,
+with its corners as the only forced points, took 179,252 at tt, 173,055 at ss_cold and 207,717 at
+ff_hot, and a single 50 ps edge took about the same. The divider closed at 112.5 µs and READY rose at
+1.9125 ms in all seven runs, so no flip-flop missed an edge. A fast edge forces a breakpoint right where
+the kit buffer switches, and ngspice restarts its step from a few picoseconds there, so the flip-flops'
+internal transitions are followed; the slower ramps that failed let the buffer switch inside a step of
+hundreds of picoseconds. The whole packet with this clock has not been compared with the committed deck
+at every corner, so the committed edge stays until that comparison is made.
