@@ -303,8 +303,7 @@ The packet bench's wake-up alone (PD release to READY, 1.93 ms, no enables) was 
 shapes. The committed edge of 20 segments of 100 ps took 333,710 iterations at tt. A single 100 ps edge,
 with its corners as the only forced points, took 179,252 at tt, 173,055 at ss_cold and 207,717 at
 ff_hot, and a single 50 ps edge took about the same. The divider closed at 112.5 µs and READY rose at
-1.9125 ms in all seven runs, so no flip-flop missed an edge. A fast edge forces a breakpoint right where
-the kit buffer switches, and ngspice restarts its step from a few picoseconds there, so the flip-flops'
-internal transitions are followed; the slower ramps that failed let the buffer switch inside a step of
-hundreds of picoseconds. The whole packet with this clock has not been compared with the committed deck
+1.9125 ms in all seven runs, so no flip-flop missed an edge. The likely reason, not traced in the runs,
+is that a fast edge puts a breakpoint right where the kit buffer switches, where ngspice restarts its step
+from a few picoseconds, while the slower ramps that failed let the buffer switch inside a longer step. The whole packet with this clock has not been compared with the committed deck
 at every corner, so the committed edge stays until that comparison is made.
