@@ -134,15 +134,6 @@ xouta EDGE GO_A PAN VDDI VSS tavio_pulsegen_nand2 wn=3 wp=2
 xinva PAN PA VDDI VSS tavio_pulsegen_inv wn=2 wp=5
 xoutb EDGE STOP_B PB VDDI VSS tavio_pulsegen_nor2 wn=1.5 wp=6
 
-* wiring
-cw_SENSE SENSE VSS 3f
-cw_AMP AMP VSS 2f
-cw_AMPB AMPB VSS 2f
-cw_EDGE EDGE VSS 3f
-cw_PAN PAN VSS 2f
-cw_PA PA VSS 5f
-cw_PB PB VSS 5f
-
 .ends tavio_pulsegen
 
 .subckt tavio_pulsegen_inv IN OUT VDDI VSS wn=0.5 wp=1 l=0.15
