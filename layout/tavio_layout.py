@@ -1,5 +1,6 @@
 # Tavio leaf cell layouts
 
+import itertools
 import math
 import os
 import sys
@@ -11,6 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
+    "rbody": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
@@ -114,9 +116,9 @@ def contact_strip(sheet, x1, y1, x2, y2, vertical, metal=True):
 
 
 class Mos:
-    """A g5v0d10v5 transistor with vertical fingers and its gate bar above or below."""
+    """A g5v0d10v5 transistor, or a thin one, with vertical fingers and its gate bar above or below."""
 
-    def __init__(self, sheet, x, y, w, nf, l, pmos, gate="top", tap=True, well=True):
+    def __init__(self, sheet, x, y, w, nf, l, pmos, gate="top", tap=True, well=True, thick=True):
         self.sheet = sheet
         self.x1, self.y1 = x, y
         self.x2 = snap(x + nf * l + (nf + 1) * SD)
@@ -176,9 +178,10 @@ class Mos:
             wx1, wx2 = self.x1 - NWELL_DIFF, self.x2 + NWELL_DIFF
             wy1, wy2 = min(outline[1] - 0.33, self.y1 - NWELL_DIFF), max(outline[3] + 0.33, self.y2 + NWELL_DIFF)
             sheet.box("nwell", wx1, wy1, wx2, wy2)
-            sheet.box("hvi", wx1, wy1, wx2, wy2)
+            if thick:
+                sheet.box("hvi", wx1, wy1, wx2, wy2)
             self.outline = [wx1, wy1, wx2, wy2]
-        elif not pmos:
+        elif not pmos and thick:
             sheet.box("hvntm", self.x1 - HV_MARGIN, self.y1 - HV_MARGIN, self.x2 + HV_MARGIN,
                       self.y2 + HV_MARGIN)
             self.outline = [outline[0] - HV_MARGIN, outline[1] - HV_MARGIN, outline[2] + HV_MARGIN,
@@ -594,10 +597,326 @@ def draw_comp(layout, cell):
         sheet.label("met3", net, (low + high) / 2, channel.y[net])
 
 
+# Pulse generator: thin devices in two rows around a met3 channel
+COLUMN_GAP = 0.9
+NMOS_BASE = TAP_GAP + SD / 2
+
+
+class Bus(Channel):
+    """A channel that also takes met4 drops, and refuses stubs of two nets that would touch."""
+
+    def __init__(self, sheet, bottom, rows, pitch=TRACK_PITCH):
+        super().__init__(sheet, bottom, rows, pitch)
+        self.stubs = []
+
+    def connect(self, net, x, y):
+        super().connect(net, x, y)
+        self.stubs.append(("met2", net, x, min(y, self.y[net]), max(y, self.y[net])))
+
+    # Drop from met4 onto the net's track
+    def drop(self, net, x, y):
+        track = self.y[net]
+        self.sheet.box("via3", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+        self.sheet.box("met4", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+        self.stubs.append(("met4", net, x, min(y, track), max(y, track)))
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for first, second in itertools.combinations(self.stubs, 2):
+            if first[0] != second[0] or first[1] == second[1]:
+                continue
+            near = 0.42 if first[0] == "met2" else 0.72
+            if abs(first[2] - second[2]) < near and first[3] < second[4] + 0.55 and second[3] < first[4] + 0.55:
+                raise ValueError(f"stubs of {first[1]} and {second[1]} meet at x {first[2]:.2f}")
+        super().draw()
+
+
+# Vias from met1 up to met4 at one point
+def riser(sheet, x, y):
+    sheet.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    sheet.box("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+    sheet.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    sheet.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    sheet.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    sheet.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    sheet.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+# Draw a horizontal res_high_po, w 0.35, and return the centres of its heads
+def resistor(sheet, x, y, length):
+    half = 0.175
+    sheet.box("poly", x - 2.08, y - half, x + length + 2.08, y + half)
+    sheet.box("rbody", x, y - half, x + length, y + half)
+    sheet.box("rpm", x - 2.28, y - 0.635, x + length + 2.28, y + 0.635)
+    sheet.box("psdm", x - 2.39, y - 0.745, x + length + 2.39, y + 0.745)
+    sheet.box("npc", x - 2.175, y - 0.27, x + length + 2.175, y + 0.27)
+    heads = []
+    for start in (x - 2.0, x + length):
+        sheet.box("licon", start, y - 0.095, start + 2.0, y + 0.095)
+        sheet.box("li", start - 0.08, y - half, start + 2.08, y + half)
+        for mx in centres(start, start + 2.0, MCON, 0.36, 0.0):
+            sheet.box("mcon", mx - MCON / 2, y - MCON / 2, mx + MCON / 2, y + MCON / 2)
+        sheet.box("met1", start - 0.06, y - 0.2, start + 2.06, y + 0.2)
+        heads.append(snap(start + 1.0))
+    return heads
+
+
+# Fold a resistor into two equal lines joined at the far end, and return a point on each terminal
+def hairpin(sheet, x, y, length, pitch=2.4):
+    near_low, far_low = resistor(sheet, x, y, length / 2)
+    near_high, far_high = resistor(sheet, x, y + pitch, length / 2)
+    sheet.box("met1", far_low - 1.06, y - 0.2, far_low + 1.06, y + pitch + 0.2)
+    return (near_low - 0.6, y), (near_high + 0.6, y + pitch)
+
+
+# Draw a MIM capacitor's plates; the top plate is left to the caller's met4
+def mim(sheet, x, y, w, l):
+    sheet.box("capm", x, y, x + w, y + l)
+    sheet.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    cut_array(sheet, "via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, margin=0.0)
+
+
+# Gates as columns of (NMOS, PMOS); a device is (w, nf, l, strip nets, gate net)
+def inv(a, y, wn=0.5, wp=1, l=0.15):
+    if max(wn, wp) > 4:
+        return [((wn, 2, l, ["VSS", y, "VSS"], a), (wp, 2, l, ["VDDI", y, "VDDI"], a))]
+    return [((wn, 1, l, ["VSS", y], a), (wp, 1, l, ["VDDI", y], a))]
+
+
+def nand2(name, a, b, y, wn=1, wp=1):
+    middle = "~" + name + ".n1"
+    return [((wn, 1, 0.15, [y, middle], a), (wp, 1, 0.15, ["VDDI", y], a)),
+            ((wn, 1, 0.15, [middle, "VSS"], b), (wp, 1, 0.15, [y, "VDDI"], b))]
+
+
+# A is the input next to the output
+def nor2(name, a, b, y, wn=0.5, wp=2):
+    if wp > 4:
+        middle = name + ".p1"
+        return [((wn, 1, 0.15, [y, "VSS"], b), (wp, 2, 0.15, ["VDDI", middle, "VDDI"], b)),
+                ((wn, 1, 0.15, ["VSS", y], a), (wp, 2, 0.15, [middle, y, middle], a))]
+    middle = "~" + name + ".p1"
+    return [((wn, 1, 0.15, ["VSS", y], b), (wp, 1, 0.15, ["VDDI", middle], b)),
+            ((wn, 1, 0.15, [y, "VSS"], a), (wp, 1, 0.15, [middle, y], a))]
+
+
+def nor3(name, a, b, c, y):
+    first, second = "~" + name + ".p1", "~" + name + ".p2"
+    return [((0.5, 1, 0.15, ["VSS", y], a), (2, 1, 0.15, ["VDDI", first], a)),
+            ((0.5, 1, 0.15, [y, "VSS"], b), (2, 1, 0.15, [first, second], b)),
+            ((0.5, 1, 0.15, ["VSS", y], c), (2, 1, 0.15, [second, y], c))]
+
+
+class Rows:
+    """NMOS standing on a VSS tap row, PMOS hanging from a VDDI tap row, the channel between."""
+
+    def __init__(self, sheet, bus, pmos_top):
+        self.sheet = sheet
+        self.bus = bus
+        self.pmos_top = pmos_top
+        self.pmos_tap = pmos_top + TAP_GAP + SD / 2
+        self.jumpers = {}
+        self.lowest = pmos_top
+        self.x = 0.0
+
+    def device(self, x, spec, pmos, gate_side="left"):
+        w, nf, l, nets, gate = spec
+        height = snap(w / nf)
+        y = self.pmos_top - height if pmos else NMOS_BASE
+        device = Mos(self.sheet, x, y, height, nf, l, pmos, gate="bottom" if pmos else "top", tap=False,
+                     well=False, thick=False)
+        if pmos:
+            self.lowest = min(self.lowest, y)
+        rail, tap_y = ("VDDI", self.pmos_tap) if pmos else ("VSS", 0.0)
+        middle = (device.y1 + device.y2) / 2
+        strip_y = device.y1 + 0.03 if pmos else device.y2 - 0.03
+        reach = -0.16 if pmos else 0.16
+
+        # Strips to the rail, to a neighbour or to the channel
+        for xc, net in zip(device.strips, nets):
+            if net == rail:
+                self.sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2, max(tap_y, middle))
+            elif net.startswith("~"):
+                self.jumpers.setdefault((net, pmos), []).append((xc, y, height))
+            else:
+                self.sheet.box("met1", xc - M1_STRIP / 2, min(middle, strip_y + reach), xc + M1_STRIP / 2,
+                               max(middle, strip_y + reach))
+                self.bus.connect(net, xc, strip_y)
+
+        # Gate to the channel beside the device
+        if gate_side == "left":
+            gx = device.strips[0] - 0.6
+            self.sheet.box("met1", gx - 0.13, device.gate_y - 0.2, device.gate_x[1], device.gate_y + 0.2)
+        else:
+            gx = device.strips[-1] + 0.6
+            self.sheet.box("met1", device.gate_x[0], device.gate_y - 0.2, gx + 0.13, device.gate_y + 0.2)
+        self.bus.connect(gate, gx, device.gate_y)
+        return device
+
+    def column(self, nmos=None, pmos=None, gate_side="left"):
+        right = self.x
+        for spec, kind in ((nmos, False), (pmos, True)):
+            if spec:
+                right = max(right, self.device(self.x, spec, kind, gate_side).x2)
+        start, self.x = self.x, right + COLUMN_GAP
+        return start
+
+    def gates(self, columns):
+        for nmos, pmos in columns:
+            self.column(nmos, pmos)
+
+    # Join the inner nodes of series stacks across the gap, tap rows and the well
+    def finish(self, x1, x2):
+        for (net, pmos), points in self.jumpers.items():
+            if len(points) != 2:
+                raise ValueError(f"{net} needs exactly two strips")
+            (left, y, height), (right, other_y, other_height) = sorted(points)
+            yc = max(y, other_y) + 0.21 if not pmos else min(y + height, other_y + other_height) - 0.21
+            self.sheet.box("met1", left - 0.13, yc - 0.13, right + 0.13, yc + 0.13)
+        for tap_y, pmos in ((0.0, False), (self.pmos_tap, True)):
+            self.sheet.box("tap", x1, tap_y - SD / 2, x2, tap_y + SD / 2)
+            self.sheet.box("nsdm" if pmos else "psdm", x1 - IMPLANT, tap_y - SD / 2 - IMPLANT, x2 + IMPLANT,
+                           tap_y + SD / 2 + IMPLANT)
+            contact_strip(self.sheet, x1 + 0.06, tap_y - SD / 2, x2 - 0.06, tap_y + SD / 2, False)
+            self.sheet.box("met1", x1, tap_y - 0.2, x2, tap_y + 0.2)
+        self.sheet.box("nwell", x1 - 0.4, self.lowest - 0.4, x2 + 0.4, self.pmos_tap + SD / 2 + 0.4)
+
+
+# Pulse generator
+def draw_pulsegen(layout, cell):
+    sheet = Sheet(layout, cell)
+
+    # Channel rows, low to high
+    # Nets of NMOS-only stubs sit low and nets of PMOS-only stubs high, so that stubs from the two rows
+    # at one place never cross. SENSE takes the lowest row and is kept off the rows next to AMP, and
+    # each stage of the preamplifier and its replicas is kept off its output's neighbouring rows.
+    rows = [["SENSE", "AMPB", "DCODE1", "DCODE0", "PAN", "PA", "LD1", "LD2", "LD3", "LOOPD"], ["VSS"], ["ZERO"],
+            ["ZEROB"], ["LOOP"], ["LOOPB"], ["EDGE", "H2"], ["AMP", "TRIM0", "DCODE2", "DCODE3", "MASK"],
+            ["VDDI", "PB"], ["FOOT", "TRIM1", "LAST_A"], ["HEAD", "STOP_B", "LAST_B"], ["TRIM2", "AMPD", "HELD_A", "H1"],
+            ["GO_A", "ENABLE_B", "H3"], ["TRIM3", "END1", "END2", "END3", "ENABLE_A", "HELD_B"],
+            ["xoutb.p1", "DISABLE_A"]]
+    bus = Bus(sheet, 5.0, rows)
+    pmos_top = bus.top + 1.3 + 3.75
+    devices = Rows(sheet, bus, pmos_top)
+
+    # Rails onto their tracks at the left end
+    bus.connect("VSS", -1.0, 0.0)
+    bus.connect("VDDI", -1.0, devices.pmos_tap)
+
+    # Preamplifier, clamps and auto-zero switches
+    devices.column((0.84, 1, 0.15, ["AMP", "SENSE"], "ZERO"), (0.84, 1, 0.15, ["AMP", "SENSE"], "ZEROB"))
+    devices.column((3, 2, 0.15, ["FOOT", "AMP", "FOOT"], "SENSE"), (7.5, 2, 0.15, ["HEAD", "AMP", "HEAD"], "SENSE"))
+    devices.column((4, 2, 0.15, ["SENSE", "AMP", "SENSE"], "AMP"))
+    devices.column((4, 2, 0.15, ["AMP", "SENSE", "AMP"], "SENSE"))
+
+    # Replicas
+    devices.column((1, 1, 0.15, ["FOOT", "AMPB"], "AMP"), (2.5, 1, 0.15, ["HEAD", "AMPB"], "AMP"))
+    devices.column((2, 2, 0.15, ["FOOT", "EDGE", "FOOT"], "AMPB"), (5, 2, 0.15, ["HEAD", "EDGE", "HEAD"], "AMPB"))
+
+    # Supply switches and keepers
+    devices.column((12, 4, 0.15, ["VSS", "FOOT", "VSS", "FOOT", "VSS"], "LOOP"),
+                   (24, 8, 0.15, ["VDDI", "HEAD"] * 4 + ["VDDI"], "LOOPB"))
+    start = devices.column((0.42, 1, 8, ["FOOT", "~KEEP"], "VDDI"))
+    devices.device(start, (0.42, 1, 5, ["HEAD", "VDDI"], "VSS"), True, gate_side="right")
+    devices.column((0.42, 1, 8, ["~KEEP", "VSS"], "VDDI"))
+
+    # Trim switches
+    switches = []
+    for bit, w in ((3, 1.68), (2, 0.84), (1, 0.42), (0, 0.42)):
+        switches.append((bit, devices.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))))
+
+    # Output gates
+    devices.gates(nand2("xouta", "EDGE", "GO_A", "PAN", wn=3, wp=2))
+    devices.gates(inv("PAN", "PA", wn=2, wp=5))
+    devices.gates(nor2("xoutb", "EDGE", "STOP_B", "PB", wn=1.5, wp=6))
+
+    # Pulse end
+    devices.gates(inv("EDGE", "END1", 0.42, 0.84, 0.5))
+    devices.gates(inv("END1", "END2", 0.42, 0.84, 0.5))
+    devices.gates(inv("END2", "END3", 0.42, 0.84, 0.5))
+    devices.gates(inv("END3", "AMPD", 0.42, 0.84))
+    devices.gates(nor2("xgoa", "AMPD", "DISABLE_A", "GO_A"))
+    devices.gates(inv("ENABLE_A", "DISABLE_A", 0.42, 0.84))
+    devices.gates(nand2("xstopb", "AMPD", "ENABLE_B", "STOP_B"))
+
+    # Enables, hold chain and diagonal latch
+    devices.gates(nor3("xena", "LAST_A", "HELD_A", "MASK", "ENABLE_A"))
+    devices.gates(nor3("xenb", "LAST_B", "HELD_B", "MASK", "ENABLE_B"))
+    devices.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
+    devices.gates(inv("H3", "HELD_A", 0.42, 0.84, 1))
+    devices.gates(inv("H2", "H3", 0.42, 0.84, 1))
+    devices.gates(inv("H1", "H2", 0.42, 0.84, 1))
+    devices.gates(inv("LAST_A", "H1", 0.42, 0.84, 1))
+    devices.gates(nor3("xlatchq", "PB", "VSS", "LAST_B", "LAST_A"))
+    devices.gates(nor3("xlatchqb", "PA", "LAST_A", "MASK", "LAST_B"))
+
+    # Enable and auto-zero window
+    devices.gates(inv("LOOP", "LOOPB", 1, 2))
+    devices.gates(inv("LOOP", "LD1", 0.42, 0.84))
+    devices.gates(inv("LD1", "LD2", 0.42, 0.84, 0.5))
+    devices.gates(inv("LD2", "LD3", 0.42, 0.84))
+    devices.gates(nand2("xzn", "LOOP", "LD3", "ZEROB"))
+    devices.gates(inv("ZEROB", "ZERO", 0.5, 1))
+    devices.gates(inv("LD3", "LOOPD", 0.42, 0.84))
+    devices.gates(nand2("xmask", "LOOP", "LOOPD", "MASK"))
+    right = devices.x - COLUMN_GAP
+    devices.finish(-1.5, right + 0.6)
+
+    # Trim capacitors over the NMOS row, bottom plates on one VSS plate
+    plate_y = (2.0, 3.6)
+    plate_x = switches[0][1] - 0.7
+    x = switches[0][1]
+    for bit, start in switches:
+        x = max(x, start)
+        for _ in range(2 ** bit):
+            mim(sheet, x, plate_y[0] + 0.3, 1.0, 1.0)
+            bus.drop(f"TRIM{bit}", x + 0.5, plate_y[0] + 0.8)
+            x += 1.84
+    sheet.box("met3", plate_x, plate_y[0], x - 0.84 + 0.2, plate_y[1])
+    sheet.box("met3", plate_x, plate_y[0], plate_x + 1.0, bus.y["VSS"])
+    bus.reach("VSS", plate_x + 0.3)
+
+    # Sense capacitors on one SENSE plate at the left
+    sense_y = bus.y["SENSE"]
+    cap_y = snap(sense_y - 5.0)
+    mim(sheet, -20.0, cap_y, 10.0, 10.0)
+    mim(sheet, -9.0, cap_y + 2.26, 5.48, 5.48)
+    sheet.box("met3", -20.2, cap_y - 0.2, -3.32, cap_y + 10.2)
+    bus.reach("SENSE", -3.6)
+    sheet.label("met4", "COILP", -6.26, cap_y + 5.0)
+
+    # Resistors above the PMOS row, terminals at their left ends
+    line_y = devices.pmos_tap + 2.5
+    (lead, lead_y), (coiln, coiln_y) = hairpin(sheet, -17.0, line_y, 35.0)
+    riser(sheet, lead, lead_y)
+    sheet.box("met4", lead - 0.2, cap_y + 9.0, lead + 0.2, lead_y)
+    sheet.label("met1", "COILN", coiln, coiln_y)
+    # The feedback resistors run straight, so that AMP and EDGE land far from SENSE.
+    sense_f, amp = resistor(sheet, 6.0, line_y, 21.5)
+    sense_q, edge = resistor(sheet, 8.0, line_y + 2.4, 70.0)
+    for net, x, y in (("SENSE", sense_f, line_y), ("AMP", amp, line_y), ("SENSE", sense_q, line_y + 2.4),
+                      ("EDGE", edge, line_y + 2.4)):
+        riser(sheet, x, y)
+        bus.drop(net, x, y)
+
+    bus.draw()
+    sheet.label("met1", "VSS", 0.0, 0.0)
+    sheet.label("met1", "VDDI", 0.0, devices.pmos_tap)
+    for net in ("LOOP", "DCODE0", "DCODE1", "DCODE2", "DCODE3", "PA", "PB"):
+        low, high = bus.span[net]
+        sheet.label("met3", net, (low + high) / 2, bus.y[net])
+
+
 CELLS = {
     "tavio_hbridge": draw_hbridge,
     "tavio_start_switches": draw_start_switches,
     "tavio_comp": draw_comp,
+    "tavio_pulsegen": draw_pulsegen,
 }
 
 

@@ -2,7 +2,7 @@
 
 # The venv's python3 has no klayout module, so the drawing script runs on the tools' Python.
 LAYOUT_PYTHON ?= $(firstword $(PYTHON_EXE) $(wildcard /opt/eda/bin/python3) python3)
-LAYOUT_CELLS := tavio_hbridge tavio_start_switches tavio_comp
+LAYOUT_CELLS := tavio_hbridge tavio_start_switches tavio_comp tavio_pulsegen
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 .PHONY: layout
