@@ -116,9 +116,9 @@ def contact_strip(sheet, x1, y1, x2, y2, vertical, metal=True):
 
 
 class Mos:
-    """A g5v0d10v5 transistor, or a thin one, with vertical fingers and its gate bar above or below."""
+    """A g5v0d10v5 transistor with vertical fingers and its gate bar above or below."""
 
-    def __init__(self, sheet, x, y, w, nf, l, pmos, gate="top", tap=True, well=True, thick=True):
+    def __init__(self, sheet, x, y, w, nf, l, pmos, gate="top", tap=True, well=True):
         self.sheet = sheet
         self.x1, self.y1 = x, y
         self.x2 = snap(x + nf * l + (nf + 1) * SD)
@@ -178,10 +178,9 @@ class Mos:
             wx1, wx2 = self.x1 - NWELL_DIFF, self.x2 + NWELL_DIFF
             wy1, wy2 = min(outline[1] - 0.33, self.y1 - NWELL_DIFF), max(outline[3] + 0.33, self.y2 + NWELL_DIFF)
             sheet.box("nwell", wx1, wy1, wx2, wy2)
-            if thick:
-                sheet.box("hvi", wx1, wy1, wx2, wy2)
+            sheet.box("hvi", wx1, wy1, wx2, wy2)
             self.outline = [wx1, wy1, wx2, wy2]
-        elif not pmos and thick:
+        elif not pmos:
             sheet.box("hvntm", self.x1 - HV_MARGIN, self.y1 - HV_MARGIN, self.x2 + HV_MARGIN,
                       self.y2 + HV_MARGIN)
             self.outline = [outline[0] - HV_MARGIN, outline[1] - HV_MARGIN, outline[2] + HV_MARGIN,
@@ -597,7 +596,7 @@ def draw_comp(layout, cell):
         sheet.label("met3", net, (low + high) / 2, channel.y[net])
 
 
-# Pulse generator: thin devices in two rows around a met3 channel
+# Pulse generator: thin devices under met3 channels
 COLUMN_GAP = 0.9
 NMOS_BASE = TAP_GAP + SD / 2
 
@@ -611,15 +610,19 @@ class Bus(Channel):
 
     def connect(self, net, x, y):
         super().connect(net, x, y)
-        self.stubs.append(("met2", net, x, min(y, self.y[net]), max(y, self.y[net])))
+        low, high = min(y, self.y[net]), max(y, self.y[net])
+        self.stubs.append(("met2", net, x, low, high))
+
+        # Fill a short stub to the pads' width, or the notch between them breaks the met2 spacing
+        if high - low < 0.7:
+            self.sheet.box("met2", x - 0.14, low, x + 0.14, high)
 
     # Drop from met4 onto the net's track
     def drop(self, net, x, y):
         track = self.y[net]
         self.sheet.box("via3", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
         self.sheet.box("met4", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
-        low, high = self.span.get(net, (x, x))
-        self.span[net] = (min(low, x), max(high, x))
+        self.reach(net, x)
         self.stubs.append(("met4", net, x, min(y, track), max(y, track)))
 
     def reach(self, net, x):
@@ -669,7 +672,7 @@ def resistor(sheet, x, y, length):
 # Fold a resistor into two equal lines joined at the far end, and return a point on each terminal
 def hairpin(sheet, x, y, length, pitch=2.4):
     near_low, far_low = resistor(sheet, x, y, length / 2)
-    near_high, far_high = resistor(sheet, x, y + pitch, length / 2)
+    near_high, _ = resistor(sheet, x, y + pitch, length / 2)
     sheet.box("met1", far_low - 1.06, y - 0.2, far_low + 1.06, y + pitch + 0.2)
     return (near_low - 0.6, y), (near_high + 0.6, y + pitch)
 
@@ -712,57 +715,35 @@ def nor3(name, a, b, c, y):
             ((0.5, 1, 0.15, ["VSS", y], c), (2, 1, 0.15, [second, y], c))]
 
 
-class Rows:
-    """NMOS standing on a VSS tap row, PMOS hanging from a VDDI tap row, the channel between."""
+class Stack:
+    """NMOS under a row of gate contacts, PMOS right above them, and the channel over both.
 
-    def __init__(self, sheet, bus, pmos_top):
+    The NMOS hang from a common top edge and the PMOS stand on a common bottom edge, so that the wiring
+    between them stays short; the tap rows are at the far sides. A column holds an NMOS, a PMOS or both
+    on one gate net, whose fingers then run through from one diffusion to the other. A net that goes
+    from the output of one column to the gate of the next only is wired there in met1, and every other
+    net goes up to a channel.
+    """
+
+    def __init__(self, sheet, x):
         self.sheet = sheet
-        self.bus = bus
-        self.pmos_top = pmos_top
-        self.pmos_tap = pmos_top + TAP_GAP + SD / 2
-        self.jumpers = {}
-        self.lowest = pmos_top
-        self.x = 0.0
+        self.n_top = NMOS_BASE + 3.0
+        self.n_bar = self.n_top + 0.4
+        self.p_bottom = self.n_bar + GATE_BAR + 0.4
+        self.p_tap = self.p_bottom + 3.0 + TAP_GAP + SD / 2
+        self.start = x
+        self.x = x
+        self.columns = []
 
-    def device(self, x, spec, pmos, gate_side="left"):
-        w, nf, l, nets, gate = spec
-        height = snap(w / nf)
-        y = self.pmos_top - height if pmos else NMOS_BASE
-        device = Mos(self.sheet, x, y, height, nf, l, pmos, gate="bottom" if pmos else "top", tap=False,
-                     well=False, thick=False)
-        if pmos:
-            self.lowest = min(self.lowest, y)
-        rail, tap_y = ("VDDI", self.pmos_tap) if pmos else ("VSS", 0.0)
-        middle = (device.y1 + device.y2) / 2
-        strip_y = device.y1 + 0.03 if pmos else device.y2 - 0.03
-        reach = -0.16 if pmos else 0.16
-
-        # Strips to the rail, to a neighbour or to the channel
-        for xc, net in zip(device.strips, nets):
-            if net == rail:
-                self.sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2, max(tap_y, middle))
-            elif net.startswith("~"):
-                self.jumpers.setdefault((net, pmos), []).append((xc, y, height))
-            else:
-                self.sheet.box("met1", xc - M1_STRIP / 2, min(middle, strip_y + reach), xc + M1_STRIP / 2,
-                               max(middle, strip_y + reach))
-                self.bus.connect(net, xc, strip_y)
-
-        # Gate to the channel beside the device
-        if gate_side == "left":
-            gx = device.strips[0] - 0.6
-            self.sheet.box("met1", gx - 0.13, device.gate_y - 0.2, device.gate_x[1], device.gate_y + 0.2)
-        else:
-            gx = device.strips[-1] + 0.6
-            self.sheet.box("met1", device.gate_x[0], device.gate_y - 0.2, gx + 0.13, device.gate_y + 0.2)
-        self.bus.connect(gate, gx, device.gate_y)
-        return device
-
-    def column(self, nmos=None, pmos=None, gate_side="left"):
+    def column(self, nmos=None, pmos=None):
+        if nmos and pmos and nmos[4] != pmos[4]:
+            raise ValueError("a column takes one gate net")
         right = self.x
-        for spec, kind in ((nmos, False), (pmos, True)):
+        for spec in (nmos, pmos):
             if spec:
-                right = max(right, self.device(self.x, spec, kind, gate_side).x2)
+                w, nf, l = spec[:3]
+                right = max(right, snap(self.x + nf * l + (nf + 1) * SD))
+        self.columns.append(dict(x=self.x, nmos=nmos, pmos=pmos))
         start, self.x = self.x, right + COLUMN_GAP
         return start
 
@@ -770,143 +751,299 @@ class Rows:
         for nmos, pmos in columns:
             self.column(nmos, pmos)
 
-    # Join the inner nodes of series stacks across the gap, tap rows and the well
-    def finish(self, x1, x2):
-        for (net, pmos), points in self.jumpers.items():
+    # Poly, strips and implants of one device; returns its strip centres
+    def device(self, x, spec, pmos, low, high):
+        w, nf, l, nets, gate = spec
+        height = snap(w / nf)
+        y1 = self.p_bottom if pmos else snap(self.n_top - height)
+        y2 = snap(y1 + height)
+        x2 = snap(x + nf * l + (nf + 1) * SD)
+        sheet = self.sheet
+        sheet.box("diff", x, y1, x2, y2)
+        sheet.box("psdm" if pmos else "nsdm", x - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        fingers = []
+        for i in range(nf):
+            gx = snap(x + SD + i * (l + SD))
+            sheet.box("poly", gx, min(low, y1 - ENDCAP), gx + l, max(high, y2 + ENDCAP))
+            fingers.append((gx, gx + l))
+        strips = []
+        for i in range(nf + 1):
+            sx = snap(x + i * (l + SD))
+            strips.append(contact_strip(sheet, sx, y1, sx + SD, y2, True))
+        return dict(strips=strips, fingers=fingers, nets=nets, gate=gate, y1=y1, y2=y2, pmos=pmos)
+
+    # Poly bar with one contact at its left end, met1 pad included
+    def gate_contact(self, fingers, y):
+        cx = snap(fingers[0][0] - 0.29 - 0.35)
+        cy = snap(y + GATE_BAR / 2)
+        sheet = self.sheet
+        sheet.box("poly", min(cx - 0.165, fingers[0][0]), y, max(cx + 0.165, fingers[-1][1]), y + GATE_BAR)
+        sheet.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        sheet.box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+        sheet.box("li", cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+        sheet.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        sheet.box("met1", cx - 0.13, cy - 0.2, cx + 0.13, cy + 0.2)
+        return cx, cy
+
+    def finish(self, bus, x2, local=None):
+        sheet = self.sheet
+        drawn = []
+        for column in self.columns:
+            x, nmos, pmos = column["x"], column["nmos"], column["pmos"]
+            entry = dict(x=x, strips=[], gates=[])
+            devices = []
+            if nmos:
+                devices.append(self.device(x, nmos, False, self.n_top, self.n_bar + GATE_BAR))
+            if pmos:
+                devices.append(self.device(x, pmos, True, self.n_bar, self.p_bottom))
+            fingers = sorted(f for device in devices for f in device["fingers"])
+            entry["gates"].append((devices[0]["gate"], self.gate_contact(fingers, self.n_bar)))
+            for device in devices:
+                for xc, net in zip(device["strips"], device["nets"]):
+                    entry["strips"].append((net, device["pmos"], xc, device))
+            drawn.append(entry)
+
+        # Terminals of every net
+        uses = {}
+        for index, entry in enumerate(drawn):
+            for net, pmos, xc, device in entry["strips"]:
+                uses.setdefault(net, []).append(("strip", index, pmos, xc))
+            for net, point in entry["gates"]:
+                uses.setdefault(net, []).append(("gate", index, None, point[0]))
+
+        # Nets from one column's joined output to the next column's first gate stay local
+        linked = set()
+        for net, terminals in uses.items():
+            if net in ("VSS", "VDDI") or net.startswith("~"):
+                continue
+            gates = [t for t in terminals if t[0] == "gate"]
+            strips = [t for t in terminals if t[0] == "strip"]
+            if len(gates) != 1 or not strips:
+                continue
+            index = gates[0][1]
+            if any(t[1] != index - 1 for t in strips) or drawn[index]["gates"][0][0] != net:
+                continue
+            places = {round(t[3], 3) for t in strips}
+            joined = all(sum(1 for t in strips if round(t[3], 3) == place) == 2 for place in places)
+            signal = [xc for other, pmos, xc, device in drawn[index - 1]["strips"]
+                      if other not in ("VSS", "VDDI") and not other.startswith("~")]
+            if joined and max(places) >= max(signal) - 1e-6:
+                linked.add(net)
+
+        # Strips of one net in an NMOS without rail strips are joined under its diffusion, and only the
+        # last of them goes up, which keeps the stubs of the clamps' two nets apart.
+        below = set()
+        for entry in drawn:
+            if len(entry["strips"]) < 3 or any(pmos for _, pmos, _, _ in entry["strips"]):
+                continue
+            nets = [net for net, _, _, _ in entry["strips"]]
+            if "VSS" in nets or any(net.startswith("~") for net in nets):
+                continue
+            net = max(nets, key=nets.count)
+            places = [(xc, device) for other, _, xc, device in entry["strips"] if other == net]
+            y = places[0][1]["y1"] - 0.4
+            for xc, device in places:
+                sheet.box("met1", xc - M1_STRIP / 2, y - 0.13, xc + M1_STRIP / 2, device["y1"] + 0.1)
+                below.add(round(xc, 3))
+            below.discard(round(places[-1][0], 3))
+            sheet.box("met1", places[0][0] - M1_STRIP / 2, y - 0.13, places[-1][0] + M1_STRIP / 2, y + 0.13)
+
+        # Strips: rails, jumpers, joins, local links and stubs
+        jumpers = {}
+        for index, entry in enumerate(drawn):
+            for net, pmos, xc, device in entry["strips"]:
+                middle = (device["y1"] + device["y2"]) / 2
+                if net == ("VDDI" if pmos else "VSS"):
+                    tap_y = self.p_tap if pmos else 0.0
+                    sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2, max(tap_y, middle))
+                    continue
+                if net.startswith("~"):
+                    jumpers.setdefault((net, pmos), []).append(xc)
+                    continue
+                partner = [d for n2, p2, x2c, d in entry["strips"] if n2 == net and p2 != pmos and abs(x2c - xc) < 0.01]
+                if partner and pmos:
+                    continue
+                if partner:
+                    other = partner[0]
+                    sheet.box("met1", xc - M1_STRIP / 2, middle, xc + M1_STRIP / 2, (other["y1"] + other["y2"]) / 2)
+                if net in linked:
+                    gate_x, gate_y = drawn[index + 1]["gates"][0][1]
+                    sheet.box("met1", xc - M1_STRIP / 2, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
+                    continue
+                if round(xc, 3) in below:
+                    continue
+                strip_y = device["y1"] + 0.03 if pmos else device["y2"] - 0.03
+                reach = -0.16 if pmos else 0.16
+                sheet.box("met1", xc - M1_STRIP / 2, min(middle, strip_y + reach), xc + M1_STRIP / 2,
+                          max(middle, strip_y + reach))
+                (local if local and net in local.y else bus).connect(net, xc, strip_y)
+            for net, (cx, cy) in entry["gates"]:
+                if net not in linked:
+                    (local if local and net in local.y else bus).connect(net, cx, cy)
+
+        # Inner nodes of series stacks across the gap
+        for (net, pmos), points in jumpers.items():
             if len(points) != 2:
                 raise ValueError(f"{net} needs exactly two strips")
-            (left, y, height), (right, other_y, other_height) = sorted(points)
-            yc = max(y, other_y) + 0.21 if not pmos else min(y + height, other_y + other_height) - 0.21
-            self.sheet.box("met1", left - 0.13, yc - 0.13, right + 0.13, yc + 0.13)
-        for tap_y, pmos in ((0.0, False), (self.pmos_tap, True)):
-            self.sheet.box("tap", x1, tap_y - SD / 2, x2, tap_y + SD / 2)
-            self.sheet.box("nsdm" if pmos else "psdm", x1 - IMPLANT, tap_y - SD / 2 - IMPLANT, x2 + IMPLANT,
-                           tap_y + SD / 2 + IMPLANT)
-            contact_strip(self.sheet, x1 + 0.06, tap_y - SD / 2, x2 - 0.06, tap_y + SD / 2, False)
-            self.sheet.box("met1", x1, tap_y - 0.2, x2, tap_y + 0.2)
-        self.sheet.box("nwell", x1 - 0.4, self.lowest - 0.4, x2 + 0.4, self.pmos_tap + SD / 2 + 0.4)
+            left, right = sorted(points)
+            yc = self.p_bottom + 0.21 if pmos else self.n_top - 0.21
+            sheet.box("met1", left - 0.13, yc - 0.13, right + 0.13, yc + 0.13)
+
+        # Tap rows and the well
+        x1 = self.start - 2.1
+        for tap_y, pmos in ((0.0, False), (self.p_tap, True)):
+            sheet.box("tap", x1, tap_y - SD / 2, x2, tap_y + SD / 2)
+            sheet.box("nsdm" if pmos else "psdm", x1 - IMPLANT, tap_y - SD / 2 - IMPLANT, x2 + IMPLANT,
+                      tap_y + SD / 2 + IMPLANT)
+            contact_strip(sheet, x1 + 0.06, tap_y - SD / 2, x2 - 0.06, tap_y + SD / 2, False)
+            sheet.box("met1", x1, tap_y - 0.2, x2, tap_y + 0.2)
+        sheet.box("nwell", x1 - 0.4, self.p_bottom - 0.4, x2 + 0.4, self.p_tap + SD / 2 + 0.4)
 
 
 # Pulse generator
 def draw_pulsegen(layout, cell):
     sheet = Sheet(layout, cell)
+    stack = Stack(sheet, 0.5)
 
-    # Channel rows, low to high
-    # Nets of NMOS-only stubs sit low and nets of PMOS-only stubs high, so that stubs from the two rows
-    # at one place never cross. SENSE takes the lowest row and is kept off the rows next to AMP, and
-    # each stage of the preamplifier and its replicas is kept off its output's neighbouring rows.
-    rows = [["SENSE", "AMPB", "DCODE1", "DCODE0", "PAN", "PA", "LD1", "LD2", "LD3", "LOOPD"], ["VSS"], ["ZERO"],
-            ["ZEROB"], ["LOOP"], ["LOOPB"], ["EDGE", "H2"], ["AMP", "TRIM0", "DCODE2", "DCODE3", "MASK"],
-            ["VDDI", "PB"], ["FOOT", "TRIM1", "LAST_A"], ["HEAD", "STOP_B", "LAST_B"], ["TRIM2", "AMPD", "HELD_A", "H1"],
-            ["GO_A", "ENABLE_B", "H3"], ["TRIM3", "END1", "END2", "END3", "ENABLE_A", "HELD_B"],
-            ["xoutb.p1", "DISABLE_A"]]
-    bus = Bus(sheet, 5.0, rows)
-    pmos_top = bus.top + 1.3 + 3.75
-    devices = Rows(sheet, bus, pmos_top)
+    # Supply switches and keepers, next to the gates that drive LOOP and LOOPB
+    stack.column((0.42, 1, 8, ["VSS", "~KEEP"], "VDDI"))
+    stack.column((0.42, 1, 8, ["~KEEP", "FOOT"], "VDDI"))
+    stack.column(pmos=(0.42, 1, 5, ["VDDI", "HEAD"], "VSS"))
+    stack.column((12, 4, 0.15, ["VSS", "FOOT", "VSS", "FOOT", "VSS"], "LOOP"))
+    stack.column(pmos=(24, 8, 0.15, ["VDDI", "HEAD"] * 4 + ["VDDI"], "LOOPB"))
 
-    # Rails onto their tracks at the left end
-    bus.connect("VSS", -1.0, 0.0)
-    bus.connect("VDDI", -1.0, devices.pmos_tap)
+    # Enable and auto-zero window
+    stack.gates(inv("LOOP", "LOOPB", 1, 2))
+    stack.gates(inv("LOOP", "LD1", 0.42, 0.84))
+    stack.gates(inv("LD1", "LD2", 0.42, 0.84, 0.5))
+    stack.gates(inv("LD2", "LD3", 0.42, 0.84))
+    stack.gates(inv("LD3", "LOOPD", 0.42, 0.84))
+    stack.gates(nand2("xmask", "LOOP", "LOOPD", "MASK"))
+    stack.gates(nand2("xzn", "LOOP", "LD3", "ZEROB"))
+    stack.gates(inv("ZEROB", "ZERO", 0.5, 1))
 
-    # Preamplifier, clamps and auto-zero switches
-    devices.column((0.84, 1, 0.15, ["AMP", "SENSE"], "ZERO"), (0.84, 1, 0.15, ["AMP", "SENSE"], "ZEROB"))
-    devices.column((3, 2, 0.15, ["FOOT", "AMP", "FOOT"], "SENSE"), (7.5, 2, 0.15, ["HEAD", "AMP", "HEAD"], "SENSE"))
-    devices.column((4, 2, 0.15, ["SENSE", "AMP", "SENSE"], "AMP"))
-    devices.column((4, 2, 0.15, ["AMP", "SENSE", "AMP"], "SENSE"))
+    # Diagonal latch, hold chain and enables
+    # The order follows the loop from PA and PB round to the output gates, so that only PA and PB,
+    # which have the strongest drivers, run back across the block.
+    stack.gates(nor3("xlatchq", "PB", "VSS", "LAST_B", "LAST_A"))
+    stack.gates(nor3("xlatchqb", "PA", "LAST_A", "MASK", "LAST_B"))
+    stack.gates(inv("LAST_A", "H1", 0.42, 0.84, 1))
+    stack.gates(inv("H1", "H2", 0.42, 0.84, 1))
+    stack.gates(inv("H2", "H3", 0.42, 0.84, 1))
+    stack.gates(inv("H3", "HELD_A", 0.42, 0.84, 1))
+    stack.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
+    stack.gates(nor3("xena", "LAST_A", "HELD_A", "MASK", "ENABLE_A"))
+    stack.gates(nor3("xenb", "LAST_B", "HELD_B", "MASK", "ENABLE_B"))
 
-    # Replicas
-    devices.column((1, 1, 0.15, ["FOOT", "AMPB"], "AMP"), (2.5, 1, 0.15, ["HEAD", "AMPB"], "AMP"))
-    devices.column((2, 2, 0.15, ["FOOT", "EDGE", "FOOT"], "AMPB"), (5, 2, 0.15, ["HEAD", "EDGE", "HEAD"], "AMPB"))
+    # Gates ahead of each diagonal's edge
+    stack.gates(inv("ENABLE_A", "DISABLE_A", 0.42, 0.84))
+    stack.gates(nor2("xgoa", "AMPD", "DISABLE_A", "GO_A"))
+    stack.gates(nand2("xstopb", "AMPD", "ENABLE_B", "STOP_B"))
 
-    # Supply switches and keepers
-    devices.column((12, 4, 0.15, ["VSS", "FOOT", "VSS", "FOOT", "VSS"], "LOOP"),
-                   (24, 8, 0.15, ["VDDI", "HEAD"] * 4 + ["VDDI"], "LOOPB"))
-    start = devices.column((0.42, 1, 8, ["FOOT", "~KEEP"], "VDDI"))
-    devices.device(start, (0.42, 1, 5, ["HEAD", "VDDI"], "VSS"), True, gate_side="right")
-    devices.column((0.42, 1, 8, ["~KEEP", "VSS"], "VDDI"))
+    # Output gates
+    stack.gates(nand2("xouta", "EDGE", "GO_A", "PAN", wn=3, wp=2))
+    stack.gates(inv("PAN", "PA", wn=2, wp=5))
+    stack.gates(nor2("xoutb", "EDGE", "STOP_B", "PB", wn=1.5, wp=6))
+
+    # Pulse end
+    stack.gates(inv("EDGE", "END1", 0.42, 0.84, 0.5))
+    stack.gates(inv("END1", "END2", 0.42, 0.84, 0.5))
+    stack.gates(inv("END2", "END3", 0.42, 0.84, 0.5))
+    stack.gates(inv("END3", "AMPD", 0.42, 0.84))
 
     # Trim switches
     switches = []
     for bit, w in ((3, 1.68), (2, 0.84), (1, 0.42), (0, 0.42)):
-        switches.append((bit, devices.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))))
+        switches.append((bit, stack.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))))
 
-    # Output gates
-    devices.gates(nand2("xouta", "EDGE", "GO_A", "PAN", wn=3, wp=2))
-    devices.gates(inv("PAN", "PA", wn=2, wp=5))
-    devices.gates(nor2("xoutb", "EDGE", "STOP_B", "PB", wn=1.5, wp=6))
+    # Replicas
+    # Devices on FOOT and on HEAD never share a column, because both nets go up to the channel.
+    stack.column(pmos=(5, 2, 0.15, ["HEAD", "EDGE", "HEAD"], "AMPB"))
+    stack.column((2, 2, 0.15, ["FOOT", "EDGE", "FOOT"], "AMPB"))
+    stack.column(pmos=(2.5, 1, 0.15, ["AMPB", "HEAD"], "AMP"))
+    stack.column((1, 1, 0.15, ["AMPB", "FOOT"], "AMP"))
 
-    # Pulse end
-    devices.gates(inv("EDGE", "END1", 0.42, 0.84, 0.5))
-    devices.gates(inv("END1", "END2", 0.42, 0.84, 0.5))
-    devices.gates(inv("END2", "END3", 0.42, 0.84, 0.5))
-    devices.gates(inv("END3", "AMPD", 0.42, 0.84))
-    devices.gates(nor2("xgoa", "AMPD", "DISABLE_A", "GO_A"))
-    devices.gates(inv("ENABLE_A", "DISABLE_A", 0.42, 0.84))
-    devices.gates(nand2("xstopb", "AMPD", "ENABLE_B", "STOP_B"))
+    # Preamplifier, clamps and auto-zero switches
+    stack.column(pmos=(7.5, 3, 0.15, ["AMP", "HEAD", "AMP", "HEAD"], "SENSE"))
+    stack.column((3, 3, 0.15, ["AMP", "FOOT", "AMP", "FOOT"], "SENSE"))
+    stack.column((4, 2, 0.15, ["AMP", "SENSE", "AMP"], "SENSE"))
+    stack.column((4, 2, 0.15, ["SENSE", "AMP", "SENSE"], "AMP"))
+    stack.column((0.84, 1, 0.15, ["SENSE", "AMP"], "ZERO"))
+    stack.column(pmos=(0.84, 1, 0.15, ["SENSE", "AMP"], "ZEROB"))
 
-    # Enables, hold chain and diagonal latch
-    devices.gates(nor3("xena", "LAST_A", "HELD_A", "MASK", "ENABLE_A"))
-    devices.gates(nor3("xenb", "LAST_B", "HELD_B", "MASK", "ENABLE_B"))
-    devices.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
-    devices.gates(inv("H3", "HELD_A", 0.42, 0.84, 1))
-    devices.gates(inv("H2", "H3", 0.42, 0.84, 1))
-    devices.gates(inv("H1", "H2", 0.42, 0.84, 1))
-    devices.gates(inv("LAST_A", "H1", 0.42, 0.84, 1))
-    devices.gates(nor3("xlatchq", "PB", "VSS", "LAST_B", "LAST_A"))
-    devices.gates(nor3("xlatchqb", "PA", "LAST_A", "MASK", "LAST_B"))
+    # Channel rows, low to high
+    # The preamplifier's supplies sit away from the switching rows.
+    rows = [["VSS", "DCODE2", "DCODE1", "DCODE0"], ["VDDI", "LOOP"], ["LOOPB", "LD3", "TRIM3"], ["ZERO"],
+            ["LOOPD", "PA", "xoutb.p1", "DCODE3"], ["PB"], ["MASK", "TRIM1"], ["TRIM0"], ["TRIM2"], ["ZEROB"], ["FOOT"],
+            ["HEAD"]]
+    bus = Bus(sheet, stack.p_tap + 1.0, rows)
 
-    # Enable and auto-zero window
-    devices.gates(inv("LOOP", "LOOPB", 1, 2))
-    devices.gates(inv("LOOP", "LD1", 0.42, 0.84))
-    devices.gates(inv("LD1", "LD2", 0.42, 0.84, 0.5))
-    devices.gates(inv("LD2", "LD3", 0.42, 0.84))
-    devices.gates(nand2("xzn", "LOOP", "LD3", "ZEROB"))
-    devices.gates(inv("ZEROB", "ZERO", 0.5, 1))
-    devices.gates(inv("LD3", "LOOPD", 0.42, 0.84))
-    devices.gates(nand2("xmask", "LOOP", "LOOPD", "MASK"))
-    right = devices.x - COLUMN_GAP
-    devices.finish(-1.5, right + 0.6)
+    # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
+    # stay short. AMP and EDGE take the lowest row, and each stage's input is kept off the rows next
+    # to its output.
+    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE", "AMP"], ["LAST_B", "GO_A"],
+                                               ["HELD_A", "ENABLE_B", "PAN", "AMPB"], ["HELD_B", "STOP_B", "SENSE"],
+                                               ["ENABLE_A", "AMPD"]])
+    local.stubs = bus.stubs
+    right = stack.x - COLUMN_GAP
+    stack.finish(bus, right + 0.6, local)
 
-    # Trim capacitors over the NMOS row, bottom plates on one VSS plate
-    plate_y = (2.0, 3.6)
-    plate_x = switches[0][1] - 0.7
-    x = switches[0][1]
+    # Rails onto their tracks at the left end
+    bus.connect("VSS", -1.1, 0.0)
+    bus.connect("VDDI", -0.5, stack.p_tap)
+
+    # Trim capacitors over the output gates, bottom plates on one VSS plate
+    plate_y = (0.6, 2.2)
+    x = switches[0][1] - 1.84
     for bit, start in switches:
-        x = max(x, start)
         for _ in range(2 ** bit):
             mim(sheet, x, plate_y[0] + 0.3, 1.0, 1.0)
             bus.drop(f"TRIM{bit}", x + 0.5, plate_y[0] + 0.8)
-            x += 1.84
-    sheet.box("met3", plate_x, plate_y[0], x - 0.84 + 0.2, plate_y[1])
-    sheet.box("met3", plate_x, plate_y[0], plate_x + 1.0, bus.y["VSS"])
-    bus.reach("VSS", plate_x + 0.3)
+            x -= 1.84
+    plate_x = (x + 1.84 - 0.2, switches[0][1] - 0.84 + 0.2)
+    sheet.box("met3", plate_x[0], plate_y[0], plate_x[1], plate_y[1])
+    for x in (plate_x[0] + 1.0 + 0.2 + 0.42, plate_x[1] - 1.0 - 0.2 - 0.42):
+        stub(sheet, x, 0.0, plate_y[0] + 0.8)
 
-    # Sense capacitors on one SENSE plate at the left
-    sense_y = bus.y["SENSE"]
-    cap_y = snap(sense_y - 5.0)
-    mim(sheet, -20.0, cap_y, 10.0, 10.0)
-    mim(sheet, -9.0, cap_y + 2.26, 5.48, 5.48)
-    sheet.box("met3", -20.2, cap_y - 0.2, -3.32, cap_y + 10.2)
-    bus.reach("SENSE", -3.6)
-    sheet.label("met4", "COILP", -6.26, cap_y + 5.0)
+    # Sense capacitors on one SENSE plate at the right
+    plate = snap(right + 2.6)
+    cap_y = snap(stack.p_bottom - 1.3)
+    # Each plate encloses its cap by the minimum, to keep the fringe from COILP and LEAD small, and the
+    # two are joined by a strap 1.3 um long, the bottom plates' spacing.
+    mim(sheet, plate + 0.2, cap_y, 10.0, 10.0)
+    mim(sheet, plate + 11.8, cap_y + 2.26, 5.48, 5.48)
+    sheet.box("met3", plate + 0.06, cap_y - 0.14, plate + 10.34, cap_y + 10.14)
+    sheet.box("met3", plate + 11.66, cap_y + 2.12, plate + 17.42, cap_y + 7.88)
+    sheet.box("met3", plate + 10.34, cap_y + 4.7, plate + 11.66, cap_y + 5.3)
+    local.reach("SENSE", plate + 0.36)
+    sheet.label("met4", "COILP", plate + 14.54, cap_y + 5.0)
 
-    # Resistors above the PMOS row, terminals at their left ends
-    line_y = devices.pmos_tap + 2.5
-    (lead, lead_y), (coiln, coiln_y) = hairpin(sheet, -17.0, line_y, 35.0)
+    # Resistors above the channel
+    line_y = bus.top + 1.5
+    (lead, lead_y), (coiln, coiln_y) = hairpin(sheet, plate + 3.0, line_y, 35.0)
     riser(sheet, lead, lead_y)
     sheet.box("met4", lead - 0.2, cap_y + 9.0, lead + 0.2, lead_y)
     sheet.label("met1", "COILN", coiln, coiln_y)
-    # The feedback resistors run straight, so that AMP and EDGE land far from SENSE.
-    sense_f, amp = resistor(sheet, 6.0, line_y, 21.5)
-    sense_q, edge = resistor(sheet, 8.0, line_y + 2.4, 70.0)
-    for net, x, y in (("SENSE", sense_f, line_y), ("AMP", amp, line_y), ("SENSE", sense_q, line_y + 2.4),
-                      ("EDGE", edge, line_y + 2.4)):
-        riser(sheet, x, y)
-        bus.drop(net, x, y)
 
+    # Feedback resistors, AMP and EDGE ends over their tracks, SENSE ends over a tab of the plate
+    tab_y = cap_y + 10.8
+    sheet.box("met3", plate + 11.66, cap_y + 7.88, plate + 12.26, tab_y + 0.4)
+    sheet.box("met3", plate + 11.66, tab_y - 0.4, plate + 15.0, tab_y + 0.4)
+    amp, sense_f = resistor(sheet, plate - 10.5, line_y + 4.8, 21.5)
+    edge, sense_q = resistor(sheet, plate - 57.0, line_y + 7.2, 70.0)
+    riser(sheet, amp, line_y + 4.8)
+    local.drop("AMP", amp, line_y + 4.8)
+    riser(sheet, edge, line_y + 7.2)
+    local.drop("EDGE", edge, line_y + 7.2)
+    for x, y in ((sense_f, line_y + 4.8), (sense_q, line_y + 7.2)):
+        riser(sheet, x, y)
+        sheet.box("via3", x - 0.1, tab_y - 0.1, x + 0.1, tab_y + 0.1)
+        sheet.box("met4", x - 0.2, tab_y - 0.2, x + 0.2, y)
+
+    local.draw()
     bus.draw()
     sheet.label("met1", "VSS", 0.0, 0.0)
-    sheet.label("met1", "VDDI", 0.0, devices.pmos_tap)
+    sheet.label("met1", "VDDI", 0.0, stack.p_tap)
     for net in ("LOOP", "DCODE0", "DCODE1", "DCODE2", "DCODE3", "PA", "PB"):
         low, high = bus.span[net]
         sheet.label("met3", net, (low + high) / 2, bus.y[net])
