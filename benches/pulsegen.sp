@@ -1,0 +1,43 @@
+* Tavio pulse generator delay from a coil crossing to the injection edge
+
+vdd vdd_source 0 {vdd}
+rvddi vdd_source vddi 10
+
+* coil terminals around half the logic supply, through the tank's 141 ohm
+* COILP rises through COILN at every multiple of the period and peaks a quarter period later.
+vcoilp coilp_source 0 sin({vdd/2} 0.3 112meg 0 0 0)
+vcoiln coiln_source 0 sin({vdd/2} -0.3 112meg 0 0 0)
+rcoilp coilp_source coilp 141
+rcoiln coiln_source coiln 141
+
+* LOOP and DCODE from kit buffers, DCODE at 4'b1000
+vloop loop_source 0 pwl(0 0 6n 0 6.05n {vdd})
+xbloop loop_source 0 0 vddi vddi loop sky130_fd_sc_hd__buf_2
+xbcode_low 0 0 0 vddi vddi code_low sky130_fd_sc_hd__buf_2
+xbcode_high vddi 0 0 vddi vddi code_high sky130_fd_sc_hd__buf_2
+
+xdut coilp coiln loop code_low code_low code_low code_high pa pb vddi 0 tavio_pulsegen
+
+* gate load of the driver's first stages
+cpa pa 0 30f
+cpb pb 0 30f
+
+* threshold for PA, half the logic supply
+vhalf half 0 {vdd/2}
+
+.options klu
+.tran 5p 32n 0 10p
+
+.control
+set num_threads=1
+save v(coilp) v(coiln) v(pa) v(half)
+run
+let difference = v(coilp) - v(coiln)
+
+* third cycle after LOOP, past the start-up of the bias
+meas tran t_cross when difference=0 rise=1 from=25n
+meas tran t_pulse when v(pa)=v(half) rise=1 from=25n
+let delay_ns = (t_pulse - t_cross) * 1e9
+echo "delay_ns = $&delay_ns"
+.endc
+.end
