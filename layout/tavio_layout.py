@@ -669,14 +669,6 @@ def resistor(sheet, x, y, length):
     return heads
 
 
-# Fold a resistor into two equal lines joined at the far end, and return a point on each terminal
-def hairpin(sheet, x, y, length, pitch=2.4):
-    near_low, far_low = resistor(sheet, x, y, length / 2)
-    near_high, _ = resistor(sheet, x, y + pitch, length / 2)
-    sheet.box("met1", far_low - 1.06, y - 0.2, far_low + 1.06, y + pitch + 0.2)
-    return (near_low - 0.6, y), (near_high + 0.6, y + pitch)
-
-
 # Draw a MIM capacitor's plates; the top plate is left to the caller's met4
 def mim(sheet, x, y, w, l):
     sheet.box("capm", x, y, x + w, y + l)
@@ -734,6 +726,18 @@ class Stack:
         self.start = x
         self.x = x
         self.columns = []
+        self.supplies = None
+
+    # From here on FOOT leaves every NMOS downwards and HEAD every PMOS upwards, each on a met1 line
+    # along the row, so that the two can share a column and no stub is needed for them.
+    def start_supplies(self, gap):
+        self.x += gap
+        self.supplies = {"FOOT": (False, 0.55, self.x), "HEAD": (True, self.p_bottom + 2.85, self.x)}
+        return self.x
+
+    def supply(self, net, pmos, xc):
+        return (self.supplies and net in self.supplies and self.supplies[net][0] == pmos
+                and xc >= self.supplies[net][2])
 
     def column(self, nmos=None, pmos=None):
         if nmos and pmos and nmos[4] != pmos[4]:
@@ -826,7 +830,7 @@ class Stack:
             places = {round(t[3], 3) for t in strips}
             joined = all(sum(1 for t in strips if round(t[3], 3) == place) == 2 for place in places)
             signal = [xc for other, pmos, xc, device in drawn[index - 1]["strips"]
-                      if other not in ("VSS", "VDDI") and not other.startswith("~")]
+                      if other not in ("VSS", "VDDI") and not other.startswith("~") and not self.supply(other, pmos, xc)]
             if joined and max(places) >= max(signal) - 1e-6:
                 linked.add(net)
 
@@ -837,7 +841,8 @@ class Stack:
             if len(entry["strips"]) < 3 or any(pmos for _, pmos, _, _ in entry["strips"]):
                 continue
             nets = [net for net, _, _, _ in entry["strips"]]
-            if "VSS" in nets or any(net.startswith("~") for net in nets):
+            if "VSS" in nets or any(net.startswith("~") or self.supply(net, pmos, xc)
+                                    for net, pmos, xc, _ in entry["strips"]):
                 continue
             net = max(nets, key=nets.count)
             places = [(xc, device) for other, _, xc, device in entry["strips"] if other == net]
@@ -848,11 +853,17 @@ class Stack:
             below.discard(round(places[-1][0], 3))
             sheet.box("met1", places[0][0] - M1_STRIP / 2, y - 0.13, places[-1][0] + M1_STRIP / 2, y + 0.13)
 
-        # Strips: rails, jumpers, joins, local links and stubs
+        # Strips: rails, supplies, jumpers, joins, local links and stubs
         jumpers = {}
+        supplied = {}
         for index, entry in enumerate(drawn):
             for net, pmos, xc, device in entry["strips"]:
                 middle = (device["y1"] + device["y2"]) / 2
+                if self.supply(net, pmos, xc):
+                    line_y = self.supplies[net][1]
+                    sheet.box("met1", xc - M1_STRIP / 2, min(line_y, middle), xc + M1_STRIP / 2, max(line_y, middle))
+                    supplied.setdefault(net, []).append(xc)
+                    continue
                 if net == ("VDDI" if pmos else "VSS"):
                     tap_y = self.p_tap if pmos else 0.0
                     sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2, max(tap_y, middle))
@@ -880,6 +891,13 @@ class Stack:
             for net, (cx, cy) in entry["gates"]:
                 if net not in linked:
                     (local if local and net in local.y else bus).connect(net, cx, cy)
+
+        # Supply lines, each up to the channel at its left end
+        for net, places in supplied.items():
+            pmos, line_y, x1 = self.supplies[net]
+            stub_x = x1 - (1.0 if pmos else 1.6)
+            sheet.box("met1", stub_x - 0.2, line_y - 0.13, max(places) + 0.13, line_y + 0.13)
+            bus.connect(net, stub_x, line_y)
 
         # Inner nodes of series stacks across the gap
         for (net, pmos), points in jumpers.items():
@@ -956,16 +974,14 @@ def draw_pulsegen(layout, cell):
     for bit, w in ((3, 1.68), (2, 0.84), (1, 0.42), (0, 0.42)):
         switches.append((bit, stack.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))))
 
-    # Replicas
-    # Devices on FOOT and on HEAD never share a column, because both nets go up to the channel.
-    stack.column(pmos=(5, 2, 0.15, ["HEAD", "EDGE", "HEAD"], "AMPB"))
-    stack.column((2, 2, 0.15, ["FOOT", "EDGE", "FOOT"], "AMPB"))
-    stack.column(pmos=(2.5, 1, 0.15, ["AMPB", "HEAD"], "AMP"))
-    stack.column((1, 1, 0.15, ["AMPB", "FOOT"], "AMP"))
+    # Preamplifier and its replicas
+    stack.start_supplies(1.6)
+    stack.column((1, 1, 0.15, ["FOOT", "AMPB"], "AMP"), (2.5, 1, 0.15, ["HEAD", "AMPB"], "AMP"))
+    stack.column((2, 2, 0.15, ["FOOT", "EDGE", "FOOT"], "AMPB"), (5, 2, 0.15, ["HEAD", "EDGE", "HEAD"], "AMPB"))
+    stack.column((3, 3, 0.15, ["AMP", "FOOT", "AMP", "FOOT"], "SENSE"),
+                 (7.5, 3, 0.15, ["AMP", "HEAD", "AMP", "HEAD"], "SENSE"))
 
-    # Preamplifier, clamps and auto-zero switches
-    stack.column(pmos=(7.5, 3, 0.15, ["AMP", "HEAD", "AMP", "HEAD"], "SENSE"))
-    stack.column((3, 3, 0.15, ["AMP", "FOOT", "AMP", "FOOT"], "SENSE"))
+    # Clamps and auto-zero switches
     stack.column((4, 2, 0.15, ["AMP", "SENSE", "AMP"], "SENSE"))
     stack.column((4, 2, 0.15, ["SENSE", "AMP", "SENSE"], "AMP"))
     stack.column((0.84, 1, 0.15, ["SENSE", "AMP"], "ZERO"))
@@ -979,10 +995,9 @@ def draw_pulsegen(layout, cell):
     bus = Bus(sheet, stack.p_tap + 1.0, rows)
 
     # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
-    # stay short. AMP and EDGE take the lowest row, and each stage's input is kept off the rows next
-    # to its output.
-    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE", "AMP"], ["LAST_B", "GO_A"],
-                                               ["HELD_A", "ENABLE_B", "PAN", "AMPB"], ["HELD_B", "STOP_B", "SENSE"],
+    # stay short. EDGE and AMP take the lowest rows, and SENSE is kept off the row next to AMP.
+    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["LAST_B", "GO_A", "AMP"],
+                                               ["HELD_A", "ENABLE_B", "PAN"], ["HELD_B", "STOP_B", "SENSE"],
                                                ["ENABLE_A", "AMPD"]])
     local.stubs = bus.stubs
     right = stack.x - COLUMN_GAP
@@ -1020,17 +1035,18 @@ def draw_pulsegen(layout, cell):
 
     # Resistors above the channel
     line_y = bus.top + 1.5
-    (lead, lead_y), (coiln, coiln_y) = hairpin(sheet, plate + 3.0, line_y, 35.0)
-    riser(sheet, lead, lead_y)
-    sheet.box("met4", lead - 0.2, cap_y + 9.0, lead + 0.2, lead_y)
-    sheet.label("met1", "COILN", coiln, coiln_y)
+    # One straight piece each, because every extra piece adds a head of about 0.9 kOhm.
+    coiln, lead = resistor(sheet, plate - 28.0, line_y, 35.0)
+    riser(sheet, lead, line_y)
+    sheet.box("met4", lead - 0.2, cap_y + 9.0, lead + 0.2, line_y)
+    sheet.label("met1", "COILN", coiln, line_y)
 
     # Feedback resistors, AMP and EDGE ends over their tracks, SENSE ends over a tab of the plate
     tab_y = cap_y + 10.8
     sheet.box("met3", plate + 11.66, cap_y + 7.88, plate + 12.26, tab_y + 0.4)
-    sheet.box("met3", plate + 11.66, tab_y - 0.4, plate + 15.0, tab_y + 0.4)
+    sheet.box("met3", plate + 11.66, tab_y - 0.4, plate + 19.4, tab_y + 0.4)
     amp, sense_f = resistor(sheet, plate - 10.5, line_y + 4.8, 21.5)
-    edge, sense_q = resistor(sheet, plate - 57.0, line_y + 7.2, 70.0)
+    edge, sense_q = resistor(sheet, plate - 52.0, line_y + 7.2, 70.0)
     riser(sheet, amp, line_y + 4.8)
     local.drop("AMP", amp, line_y + 4.8)
     riser(sheet, edge, line_y + 7.2)
