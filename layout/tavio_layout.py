@@ -711,7 +711,7 @@ class Stack:
     """NMOS under a row of gate contacts, PMOS right above them, and the channel over both.
 
     The NMOS hang from a common top edge and the PMOS stand on a common bottom edge, so that the wiring
-    between them stays short; the tap rows are at the far sides. A column holds an NMOS, a PMOS or both
+    between them stays short. The tap rows are at the far sides. A column holds an NMOS, a PMOS or both
     on one gate net, whose fingers then run through from one diffusion to the other. A net that goes
     from the output of one column to the gate of the next only is wired there in met1, and every other
     net goes up to a channel.
@@ -720,8 +720,8 @@ class Stack:
     def __init__(self, sheet, x):
         self.sheet = sheet
         self.n_top = NMOS_BASE + 3.0
-        self.n_bar = self.n_top + 0.4
-        self.p_bottom = self.n_bar + GATE_BAR + 0.4
+        self.n_bar = self.n_top + 0.2
+        self.p_bottom = self.n_bar + GATE_BAR + 0.2
         self.p_tap = self.p_bottom + 3.0 + TAP_GAP + SD / 2
         self.start = x
         self.x = x
@@ -733,7 +733,6 @@ class Stack:
     def start_supplies(self, gap):
         self.x += gap
         self.supplies = {"FOOT": (False, 0.55, self.x), "HEAD": (True, self.p_bottom + 2.85, self.x)}
-        return self.x
 
     def supply(self, net, pmos, xc):
         return (self.supplies and net in self.supplies and self.supplies[net][0] == pmos
@@ -755,7 +754,7 @@ class Stack:
         for nmos, pmos in columns:
             self.column(nmos, pmos)
 
-    # Poly, strips and implants of one device; returns its strip centres
+    # Poly, strips and implants of one device
     def device(self, x, spec, pmos, low, high):
         w, nf, l, nets, gate = spec
         height = snap(w / nf)
@@ -830,7 +829,8 @@ class Stack:
             places = {round(t[3], 3) for t in strips}
             joined = all(sum(1 for t in strips if round(t[3], 3) == place) == 2 for place in places)
             signal = [xc for other, pmos, xc, device in drawn[index - 1]["strips"]
-                      if other not in ("VSS", "VDDI") and not other.startswith("~") and not self.supply(other, pmos, xc)]
+                      if other not in ("VSS", "VDDI") and not other.startswith("~")
+                      and not self.supply(other, pmos, xc)]
             if joined and max(places) >= max(signal) - 1e-6:
                 linked.add(net)
 
@@ -861,22 +861,26 @@ class Stack:
                 middle = (device["y1"] + device["y2"]) / 2
                 if self.supply(net, pmos, xc):
                     line_y = self.supplies[net][1]
-                    sheet.box("met1", xc - M1_STRIP / 2, min(line_y, middle), xc + M1_STRIP / 2, max(line_y, middle))
+                    sheet.box("met1", xc - M1_STRIP / 2, min(line_y, middle), xc + M1_STRIP / 2,
+                              max(line_y, middle))
                     supplied.setdefault(net, []).append(xc)
                     continue
                 if net == ("VDDI" if pmos else "VSS"):
                     tap_y = self.p_tap if pmos else 0.0
-                    sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2, max(tap_y, middle))
+                    sheet.box("met1", xc - M1_STRIP / 2, min(tap_y, middle), xc + M1_STRIP / 2,
+                              max(tap_y, middle))
                     continue
                 if net.startswith("~"):
                     jumpers.setdefault((net, pmos), []).append(xc)
                     continue
-                partner = [d for n2, p2, x2c, d in entry["strips"] if n2 == net and p2 != pmos and abs(x2c - xc) < 0.01]
+                partner = [d for n2, p2, x2c, d in entry["strips"]
+                           if n2 == net and p2 != pmos and abs(x2c - xc) < 0.01]
                 if partner and pmos:
                     continue
                 if partner:
                     other = partner[0]
-                    sheet.box("met1", xc - M1_STRIP / 2, middle, xc + M1_STRIP / 2, (other["y1"] + other["y2"]) / 2)
+                    sheet.box("met1", xc - M1_STRIP / 2, middle, xc + M1_STRIP / 2,
+                              (other["y1"] + other["y2"]) / 2)
                 if net in linked:
                     gate_x, gate_y = drawn[index + 1]["gates"][0][1]
                     sheet.box("met1", xc - M1_STRIP / 2, gate_y - 0.13, gate_x + 0.13, gate_y + 0.13)
@@ -915,7 +919,7 @@ class Stack:
                       tap_y + SD / 2 + IMPLANT)
             contact_strip(sheet, x1 + 0.06, tap_y - SD / 2, x2 - 0.06, tap_y + SD / 2, False)
             sheet.box("met1", x1, tap_y - 0.2, x2, tap_y + 0.2)
-        sheet.box("nwell", x1 - 0.4, self.p_bottom - 0.4, x2 + 0.4, self.p_tap + SD / 2 + 0.4)
+        sheet.box("nwell", x1 - 0.4, self.p_bottom - 0.28, x2 + 0.4, self.p_tap + SD / 2 + 0.4)
 
 
 # Pulse generator
@@ -992,13 +996,13 @@ def draw_pulsegen(layout, cell):
     rows = [["VSS", "DCODE2", "DCODE1", "DCODE0"], ["VDDI", "LOOP"], ["LOOPB", "LD3", "TRIM3"], ["ZERO"],
             ["LOOPD", "PA", "xoutb.p1", "DCODE3"], ["PB"], ["MASK", "TRIM1"], ["TRIM0"], ["TRIM2"], ["ZEROB"], ["FOOT"],
             ["HEAD"]]
-    bus = Bus(sheet, stack.p_tap + 1.0, rows)
+    bus = Bus(sheet, stack.p_tap + 1.8, rows)
 
     # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
-    # stay short. EDGE and AMP take the lowest rows, and SENSE is kept off the row next to AMP.
-    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["LAST_B", "GO_A", "AMP"],
-                                               ["HELD_A", "ENABLE_B", "PAN"], ["HELD_B", "STOP_B", "SENSE"],
-                                               ["ENABLE_A", "AMPD"]])
+    # stay short. EDGE and AMP take the lowest rows, SENSE is kept off the row next to AMP, and the
+    # latch's two outputs are kept apart, because they always move in opposite directions.
+    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["GO_A", "AMP"], ["HELD_A", "ENABLE_B", "PAN"],
+                                               ["HELD_B", "STOP_B", "SENSE"], ["ENABLE_A", "AMPD"], ["LAST_B"]])
     local.stubs = bus.stubs
     right = stack.x - COLUMN_GAP
     stack.finish(bus, right + 0.6, local)
@@ -1020,7 +1024,7 @@ def draw_pulsegen(layout, cell):
     for x in (plate_x[0] + 1.0 + 0.2 + 0.42, plate_x[1] - 1.0 - 0.2 - 0.42):
         stub(sheet, x, 0.0, plate_y[0] + 0.8)
 
-    # Sense capacitors on one SENSE plate at the right
+    # Sense capacitors at the right, bottom plates on SENSE
     plate = snap(right + 2.6)
     cap_y = snap(stack.p_bottom - 1.3)
     # Each plate encloses its cap by the minimum, to keep the fringe from COILP and LEAD small, and the
