@@ -597,7 +597,7 @@ def draw_comp(layout, cell):
 
 
 # Pulse generator: thin devices under met3 channels
-COLUMN_GAP = 0.9
+COLUMN_GAP = 0.7
 NMOS_BASE = TAP_GAP + SD / 2
 
 
@@ -953,8 +953,8 @@ def draw_pulsegen(layout, cell):
     stack.gates(inv("H1", "H2", 0.42, 0.84, 1))
     stack.gates(inv("H2", "H3", 0.42, 0.84, 1))
     stack.gates(inv("H3", "HELD_A", 0.42, 0.84, 1))
-    stack.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
     stack.gates(nor3("xena", "LAST_A", "HELD_A", "MASK", "ENABLE_A"))
+    stack.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
     stack.gates(nor3("xenb", "LAST_B", "HELD_B", "MASK", "ENABLE_B"))
 
     # Gates ahead of each diagonal's edge
@@ -993,16 +993,16 @@ def draw_pulsegen(layout, cell):
 
     # Channel rows, low to high
     # The preamplifier's supplies sit away from the switching rows.
-    rows = [["VSS", "DCODE2", "DCODE1", "DCODE0"], ["VDDI", "LOOP"], ["LOOPB", "LD3", "TRIM3"], ["ZERO"],
-            ["LOOPD", "PA", "xoutb.p1", "DCODE3"], ["PB"], ["MASK", "TRIM1"], ["TRIM0"], ["TRIM2"], ["ZEROB"], ["FOOT"],
+    rows = [["VSS", "PA", "xoutb.p1", "DCODE3", "DCODE2", "DCODE1", "DCODE0"], ["VDDI", "LOOP", "PB"],
+            ["LOOPB", "LD3", "TRIM3"], ["LOOPD", "ZERO"], ["MASK", "TRIM2"], ["TRIM0"], ["TRIM1"], ["ZEROB"], ["FOOT"],
             ["HEAD"]]
     bus = Bus(sheet, stack.p_tap + 1.8, rows)
 
     # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
-    # stay short. EDGE and AMP take the lowest rows, SENSE is kept off the row next to AMP, and the
-    # latch's two outputs are kept apart, because they always move in opposite directions.
-    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["GO_A", "AMP"], ["HELD_A", "ENABLE_B", "PAN"],
-                                               ["HELD_B", "STOP_B", "SENSE"], ["ENABLE_A", "AMPD"], ["LAST_B"]])
+    # stay short. EDGE and AMP take the lowest rows, and no net runs next to the output of the stage
+    # it drives, because the two move in opposite directions at once.
+    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["HELD_A", "ENABLE_B", "AMP"], ["GO_A"],
+                                               ["HELD_B", "STOP_B", "SENSE"], ["ENABLE_A", "AMPD"], ["LAST_B", "PAN"]])
     local.stubs = bus.stubs
     right = stack.x - COLUMN_GAP
     stack.finish(bus, right + 0.6, local)
@@ -1047,10 +1047,10 @@ def draw_pulsegen(layout, cell):
 
     # Feedback resistors, AMP and EDGE ends over their tracks, SENSE ends over a tab of the plate
     tab_y = cap_y + 10.8
-    sheet.box("met3", plate + 11.66, cap_y + 7.88, plate + 12.26, tab_y + 0.4)
-    sheet.box("met3", plate + 11.66, tab_y - 0.4, plate + 19.4, tab_y + 0.4)
     amp, sense_f = resistor(sheet, plate - 10.5, line_y + 4.8, 21.5)
-    edge, sense_q = resistor(sheet, plate - 52.0, line_y + 7.2, 70.0)
+    edge, sense_q = resistor(sheet, max(plate - 57.0, local.span["EDGE"][0] + 1.5), line_y + 7.2, 70.0)
+    sheet.box("met3", plate + 11.66, cap_y + 7.88, plate + 12.26, tab_y + 0.4)
+    sheet.box("met3", plate + 11.66, tab_y - 0.4, sense_q + 0.4, tab_y + 0.4)
     riser(sheet, amp, line_y + 4.8)
     local.drop("AMP", amp, line_y + 4.8)
     riser(sheet, edge, line_y + 7.2)
