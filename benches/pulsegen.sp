@@ -26,11 +26,11 @@ cpb pb 0 30f
 vhalf half 0 {vdd/2}
 
 .options klu
-.tran 5p 32n 0 10p
+.tran 5p 81n 0 10p
 
 .control
 set num_threads=1
-save v(coilp) v(coiln) v(pa) v(half)
+save v(coilp) v(coiln) v(pa) v(pb) v(half)
 run
 let difference = v(coilp) - v(coiln)
 
@@ -39,5 +39,19 @@ meas tran t_cross when difference=0 rise=1 from=25n
 meas tran t_pulse when v(pa)=v(half) rise=1 from=25n
 let delay_ns = (t_pulse - t_cross) * 1e9
 echo "delay_ns = $&delay_ns"
+
+* count both pulses over six whole periods, which must hold six of each
+let last = length(time) - 1
+let pa_high = v(pa) gt v(half)
+let pb_high = v(pb) gt v(half)
+let pa_rises = pa_high[1,last] gt pa_high[0,last-1]
+let pb_rises = pb_high[1,last] gt pb_high[0,last-1]
+let window = (time[1,last] ge 3/112meg) and (time[1,last] lt 9/112meg)
+let pa_count = mean(pa_rises * window) * last
+let pb_count = mean(pb_rises * window) * last
+let missed_pulses = (6 - pa_count) + (6 - pb_count)
+echo "pa_pulses = $&pa_count"
+echo "pb_pulses = $&pb_count"
+echo "missed_pulses = $&missed_pulses"
 .endc
 .end
