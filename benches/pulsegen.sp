@@ -40,6 +40,15 @@ meas tran t_pulse when v(pa)=v(half) rise=1 from=25n
 let delay_ns = (t_pulse - t_cross) * 1e9
 echo "delay_ns = $&delay_ns"
 
+* pulse widths in the same cycle, PB follows PA by half a period
+meas tran t_pa_fall when v(pa)=v(half) fall=1 from=$&t_pulse
+meas tran t_pb_rise when v(pb)=v(half) rise=1 from=$&t_pulse
+meas tran t_pb_fall when v(pb)=v(half) fall=1 from=$&t_pb_rise
+let width_a_ns = (t_pa_fall - t_pulse) * 1e9
+let width_b_ns = (t_pb_fall - t_pb_rise) * 1e9
+echo "width_a_ns = $&width_a_ns"
+echo "width_b_ns = $&width_b_ns"
+
 * count both pulses over six whole periods, which must hold six of each
 let last = length(time) - 1
 let pa_high = v(pa) gt v(half)

@@ -788,8 +788,9 @@ class Stack:
         sheet.box("met1", cx - 0.13, cy - 0.2, cx + 0.13, cy + 0.2)
         return cx, cy
 
-    def finish(self, bus, x2, local=None):
+    def finish(self, bus, x2, local=None, own=()):
         sheet = self.sheet
+        self.owned = {}
         drawn = []
         for column in self.columns:
             x, nmos, pmos = column["x"], column["nmos"], column["pmos"]
@@ -887,6 +888,9 @@ class Stack:
                     continue
                 if round(xc, 3) in below:
                     continue
+                if net in own:
+                    self.owned.setdefault(net, []).append((xc, device))
+                    continue
                 strip_y = device["y1"] + 0.03 if pmos else device["y2"] - 0.03
                 reach = -0.16 if pmos else 0.16
                 sheet.box("met1", xc - M1_STRIP / 2, min(middle, strip_y + reach), xc + M1_STRIP / 2,
@@ -973,10 +977,9 @@ def draw_pulsegen(layout, cell):
     stack.gates(inv("END2", "END3", 0.42, 0.84, 0.5))
     stack.gates(inv("END3", "AMPD", 0.42, 0.84))
 
-    # Trim switches
-    switches = []
-    for bit, w in ((3, 1.68), (2, 0.84), (1, 0.42), (0, 0.42)):
-        switches.append((bit, stack.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))))
+    # Trim switches, in the order of their caps above
+    for bit, w in ((3, 1.68), (0, 0.42), (1, 0.42), (2, 0.84)):
+        stack.column((w, 1, 0.15, ["EDGE", f"TRIM{bit}"], f"DCODE{bit}"))
 
     # Preamplifier and its replicas
     stack.start_supplies(1.6)
@@ -993,9 +996,8 @@ def draw_pulsegen(layout, cell):
 
     # Channel rows, low to high
     # The preamplifier's supplies sit away from the switching rows.
-    rows = [["VSS", "PA", "xoutb.p1", "DCODE3", "DCODE2", "DCODE1", "DCODE0"], ["VDDI", "LOOP", "PB"],
-            ["LOOPB", "LD3", "TRIM3"], ["LOOPD", "ZERO"], ["MASK", "TRIM2"], ["TRIM0"], ["TRIM1"], ["ZEROB"], ["FOOT"],
-            ["HEAD"]]
+    rows = [["VSS", "PA", "xoutb.p1", "DCODE3", "DCODE0", "DCODE1", "DCODE2"], ["VDDI", "LOOP", "PB"],
+            ["LOOPB", "LD3"], ["LOOPD", "ZERO"], ["MASK"], ["ZEROB"], ["FOOT"], ["HEAD"]]
     bus = Bus(sheet, stack.p_tap + 1.8, rows)
 
     # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
@@ -1005,24 +1007,40 @@ def draw_pulsegen(layout, cell):
                                                ["HELD_B", "STOP_B", "SENSE"], ["ENABLE_A", "AMPD"], ["LAST_B", "PAN"]])
     local.stubs = bus.stubs
     right = stack.x - COLUMN_GAP
-    stack.finish(bus, right + 0.6, local)
+    trims = [f"TRIM{bit}" for bit in range(4)]
+    stack.finish(bus, right + 0.6, local, own=trims)
 
     # Rails onto their tracks at the left end
     bus.connect("VSS", -1.1, 0.0)
     bus.connect("VDDI", -0.5, stack.p_tap)
 
-    # Trim capacitors over the output gates, bottom plates on one VSS plate
-    plate_y = (0.6, 2.2)
-    x = switches[0][1] - 1.84
-    for bit, start in switches:
-        for _ in range(2 ** bit):
-            mim(sheet, x, plate_y[0] + 0.3, 1.0, 1.0)
-            bus.drop(f"TRIM{bit}", x + 0.5, plate_y[0] + 0.8)
-            x -= 1.84
-    plate_x = (x + 1.84 - 0.2, switches[0][1] - 0.84 + 0.2)
-    sheet.box("met3", plate_x[0], plate_y[0], plate_x[1], plate_y[1])
-    for x in (plate_x[0] + 1.0 + 0.2 + 0.42, plate_x[1] - 1.0 - 0.2 - 0.42):
-        stub(sheet, x, 0.0, plate_y[0] + 0.8)
+    # Trim capacitors in one row over the switches, each bit's caps together
+    # Every switch rises straight from its drain to met4 under the row and runs to one cap of its own
+    # bit, so no trim net reaches a channel. The bits are ordered so that these runs never cross.
+    order = ["TRIM3"] * 8 + ["TRIM0"] + ["TRIM1"] * 2 + ["TRIM2"] * 4
+    landing = {"TRIM3": 7, "TRIM0": 8, "TRIM1": 9, "TRIM2": 11}
+    drains = {net: stack.owned[net][0][0] for net in trims}
+    riser_y = 0.55
+    cap_y1 = 2.15
+    centre = [snap(drains["TRIM3"] + (i - 7) * 1.84) for i in range(len(order))]
+    for x in centre:
+        mim(sheet, x - 0.5, cap_y1, 1.0, 1.0)
+    sheet.box("met3", centre[0] - 0.64, cap_y1 - 0.14, centre[-1] + 0.64, cap_y1 + 1.14)
+    for net in trims:
+        places = [x for x, other in zip(centre, order) if other == net]
+        sheet.box("met4", places[0] - 0.2, cap_y1 + 0.3, places[-1] + 0.2, cap_y1 + 0.7)
+        xc, device = stack.owned[net][0]
+        sheet.box("met1", xc - M1_STRIP / 2, riser_y, xc + M1_STRIP / 2, device["y1"] + 0.1)
+        riser(sheet, xc, riser_y)
+        target = centre[landing[net]]
+        reach = (xc - 0.25, xc + 0.25) if abs(target - xc) < 0.01 else (xc - 0.25, target)
+        sheet.box("met4", reach[0], riser_y - 0.25, reach[1], riser_y + 0.25)
+        sheet.box("met4", reach[1] - 0.4 if reach[1] > xc + 0.25 else xc - 0.2, riser_y - 0.25,
+                  reach[1] if reach[1] > xc + 0.25 else xc + 0.2, cap_y1 + 0.5)
+
+    # Plate onto VSS through the gaps at both ends
+    for x in (centre[0] + 0.92, centre[-1] - 0.92):
+        stub(sheet, x, 0.0, cap_y1 + 0.5)
 
     # Sense capacitors at the right, bottom plates on SENSE
     plate = snap(right + 2.6)
