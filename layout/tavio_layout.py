@@ -958,17 +958,15 @@ def draw_pulsegen(layout, cell):
     stack.gates(inv("H2", "H3", 0.42, 0.84, 1))
     stack.gates(inv("H3", "HELD_A", 0.42, 0.84, 1))
     stack.gates(nor3("xena", "LAST_A", "HELD_A", "MASK", "ENABLE_A"))
+    stack.gates(inv("ENABLE_A", "DISABLE_A", 0.42, 0.84))
     stack.gates(inv("HELD_A", "HELD_B", 0.42, 0.84))
     stack.gates(nor3("xenb", "LAST_B", "HELD_B", "MASK", "ENABLE_B"))
 
-    # Gates ahead of each diagonal's edge
-    stack.gates(inv("ENABLE_A", "DISABLE_A", 0.42, 0.84))
+    # Output gates, each right after the gate ahead of its diagonal
     stack.gates(nor2("xgoa", "AMPD", "DISABLE_A", "GO_A"))
-    stack.gates(nand2("xstopb", "AMPD", "ENABLE_B", "STOP_B"))
-
-    # Output gates
     stack.gates(nand2("xouta", "EDGE", "GO_A", "PAN", wn=3, wp=2))
     stack.gates(inv("PAN", "PA", wn=2, wp=5))
+    stack.gates(nand2("xstopb", "AMPD", "ENABLE_B", "STOP_B"))
     stack.gates(nor2("xoutb", "EDGE", "STOP_B", "PB", wn=1.5, wp=6))
 
     # Pulse end
@@ -1003,8 +1001,9 @@ def draw_pulsegen(layout, cell):
     # Nets of the hold loop and of the trigger path take met3 rows over the PMOS, so that their stubs
     # stay short. EDGE and AMP take the lowest rows, and no net runs next to the output of the stage
     # it drives, because the two move in opposite directions at once.
-    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "EDGE"], ["HELD_A", "ENABLE_B", "AMP"], ["GO_A"],
-                                               ["HELD_B", "STOP_B", "SENSE"], ["ENABLE_A", "AMPD"], ["LAST_B", "PAN"]])
+    local = Bus(sheet, stack.p_bottom + 0.1, [["LAST_A", "HELD_B", "EDGE"], ["HELD_A", "ENABLE_B", "AMP"],
+                                               ["GO_A", "STOP_B"], ["ENABLE_A", "SENSE"], ["DISABLE_A", "AMPD"],
+                                               ["LAST_B", "PAN"]])
     local.stubs = bus.stubs
     right = stack.x - COLUMN_GAP
     trims = [f"TRIM{bit}" for bit in range(4)]
