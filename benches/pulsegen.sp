@@ -56,11 +56,12 @@ let pb_high = v(pb) gt v(half)
 let pa_rises = pa_high[1,last] gt pa_high[0,last-1]
 let pb_rises = pb_high[1,last] gt pb_high[0,last-1]
 let window = (time[1,last] ge 3/112meg) and (time[1,last] lt 9/112meg)
-let pa_count = mean(pa_rises * window) * last
-let pb_count = mean(pb_rises * window) * last
-let missed_pulses = (6 - pa_count) + (6 - pb_count)
+let pa_count = floor(mean(pa_rises * window) * last + 0.5)
+let pb_count = floor(mean(pb_rises * window) * last + 0.5)
+* a missing pulse and an extra one both count
+let pulse_errors = abs(6 - pa_count) + abs(6 - pb_count)
 echo "pa_pulses = $&pa_count"
 echo "pb_pulses = $&pb_count"
-echo "missed_pulses = $&missed_pulses"
+echo "pulse_errors = $&pulse_errors"
 .endc
 .end

@@ -9,7 +9,8 @@ varm arm_source 0 pwl(0 0 23.7n 0 23.9n {vdd} 1.6u {vdd} 1.6002u 0 1.7u 0 1.7002
 vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0 1.8u 0 1.8002u {vdd})
 
 * stop 3 us after the stuck enable, past the longest timer the row allows
-.options klu
+* The default relative tolerance moves the timer by at most 0.12% over the corners (design notes).
+.options klu reltol=1e-3
 .tran 50p 4.8u 0 50p
 
 .control

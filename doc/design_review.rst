@@ -91,8 +91,9 @@ First review
      - With 1.2 pF on each coil node plus pads and bond wires the carrier falls to 108.4 MHz.
      - margin
      - At most 0.8 pF of device and wiring capacitance on each coil node.
-     - main_carrier, simulated with the H-bridge, start-up switches and comparator extracted; the
-       pulse generator is not drawn yet
+     - main_carrier, simulated with the H-bridge, start-up switches and comparator extracted. The
+       pulse generator is drawn, but the macro still simulates its schematic, because its extraction
+       slows the timing nets (listed as macro_pulsegen_extraction)
    * - R11
      - Start capacitors of 5 to 8 pF reach only 20 to 30% of full swing.
      - plan was wrong
@@ -255,7 +256,11 @@ figures in the failing case are from the schematic.
        currents. The burst settings were compared with the committed ones at every corner, the packet's only
        in part (design notes).
      - .ci/run prints each bench's wall time and the whole. Not met: the fresh-clone run took 97 minutes,
-       78.5 of them in the packet bench (listed as ci_time)
+       78.5 of them in the packet bench (listed as ci_time). A single fast clock edge halved the packet's
+       wake-up cost but moved the common mode by up to 24% and the start-up by 0.03 cycles, and at
+       ff_hot the first burst did not start, so it was not adopted. The timer bench now runs at the
+       default relative tolerance. Lighter pd settings moved its figure by 1.4 to 1.7% at 70 C and were
+       not adopted (design notes)
    * - V12
      - The README and datasheet figures named the commit that added the table rather than the run that
        made them, and some were stale.

@@ -26,9 +26,11 @@ Sensor Nodes" (Section IV-A), re-designed for SKY130.
                                           COILP ══ coil 200 nH, 9.1 pF, Q 20 (off-chip) ══ COILN
 ```
 
-The H-bridge, the start-up switches and the comparator are drawn (layout/tavio_layout.py), and every bench
-of the macro simulates their extraction. The pulse generator is not drawn yet, and the other blocks stay
-schematics with estimated wire loads.
+The H-bridge, the start-up switches, the comparator and the pulse generator are drawn
+(layout/tavio_layout.py). Every bench of the macro simulates the first three from their extraction. The
+pulse generator's extraction is still too slow for the macro (its hold and pulse-end nets carry several
+times the estimated wiring), so the macro simulates its schematic, and the other blocks stay schematics
+with estimated wire loads.
 
 ## Results
 
@@ -86,7 +88,7 @@ the planted fault after it. It is on the pending list as ci_time.
 Only `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run. The drawn
 blocks have their own configurations (signoff/tavio_hbridge.toml, tavio_start_switches.toml,
-tavio_comp.toml), which check DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and one row
+tavio_comp.toml, tavio_pulsegen.toml), which check DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and one row
 on the block alone.
 
 ## Getting started
@@ -110,7 +112,7 @@ recorded in doc/: `make pmos_sweep`, `make vdd_ramp_case`, `make vdd_loss_case`,
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the two levels above them (tavio_core, tavio) |
-| layout/ | the klayout.db script that draws the H-bridge, the start-up switches and the comparator |
+| layout/ | the klayout.db script that draws the H-bridge, the start-up switches, the comparator and the pulse generator |
 | rtl/ | the sequencer in SystemVerilog |
 | scripts/, mk/ | sequencer synthesis, sign-off of every configuration, bench times, sweeps and cases |
 | benches/ | ngspice decks of the macro, of the drawn blocks and of the kept cases, and the coil fixture |

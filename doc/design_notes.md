@@ -297,13 +297,73 @@ burst bench at tt read 1.86 cycles to 80% of peak against 1.92, efficiency 64.56
 rail excursion of 0.29 V (schematic with the three drawn blocks extracted, one run at tt only). The gain is
 less than the 0.4 cycle that the misplaced first injections cost, so the capacitors stay at 7.2 pF.
 
-## A single fast clock edge halves the packet bench's wake-up cost
+## A single fast clock edge moved the packet's figures
 
 The packet bench's wake-up alone (PD release to READY, 1.93 ms, no enables) was run with three clock
 shapes. The committed edge of 20 segments of 100 ps took 333,710 iterations at tt. A single 100 ps edge,
 with its corners as the only forced points, took 179,252 at tt, 173,055 at ss_cold and 207,717 at
 ff_hot, and a single 50 ps edge took about the same. The divider closed at 112.5 µs and READY rose at
-1.9125 ms in all seven runs, so no flip-flop missed an edge. The likely reason, not traced in the runs,
-is that a fast edge puts a breakpoint right where the kit buffer switches, where ngspice restarts its step
-from a few picoseconds, while the slower ramps that failed let the buffer switch inside a longer step. The whole packet with this clock has not been compared with the committed deck
-at every corner, so the committed edge stays until that comparison is made.
+1.9125 ms in all seven runs, so no flip-flop missed an edge.
+
+The whole packet was then run with the single 100 ps edge and with the committed deck at every corner
+(runs edge_CORNER and old_CORNER, ppmnew_tt for the committed deck at tt, schematic with the H-bridge,
+start-up switches and comparator extracted). The single edge took 2,515 to 3,100 s a run against about
+5,960 s for the committed deck, all five started together on a machine running 10 to 12 simulations on 8
+cores.
+
+| Figure | tt committed | tt single edge | ss_cold committed | ss_cold single edge | ff_hot committed | ff_hot single edge |
+|---|---|---|---|---|---|---|
+| wake_ms | 1.3527 | 1.3528 | 1.7287 | 1.7289 | 1.0250 | 1.0252 |
+| ibat_peak_ua | 10.118 | 10.117 | 7.3088 | 7.3085 | 14.073 | 14.073 |
+| ibat_avg_ua | 0.41539 | 0.4157 | 0.45931 | 0.4593 | 0.43516 | 0.43516 |
+| cm_err_mv | 3.024 | 3.736 | 5.949 | 6.351 | 43.83 | 42.11 |
+| first enable, cycles to 80% | 1.904 | 1.922 | 3.758 | 3.770 | 2.213 | no burst |
+| second enable, cycles to 80% | 2.313 | 2.343 | 4.888 | 4.907 | 1.806 | 2.238 |
+| burst_yield_pct | 50 | 50 | 0 | 0 | 50 | 0 |
+
+The wake-up and battery figures hold to 0.1%, but the common mode before the enables moved by up to 24%
+and the second start-up by 0.03 cycles at tt, and at ff_hot the first enable's kick was followed by no
+injection at all with the single edge. The likely path, not traced in the runs, is the edge's charge
+through the kit buffer and the sequencer's cells into the supplies. The single edge was not adopted. At
+ff_hot the first burst's start is marginal either way (2.21 cycles with the committed clock), which is
+listed with main_bursts.
+
+## Lighter power-down and timer settings
+
+The pd bench averages the supply currents from 22.5 to 62.5 µs at a 10 ns step. At tt and 27 C a 100 ns
+step moved ipd by 0.53%, a 40 ns step by 0.03% and a window ending at 42.5 µs by 0.002%. At 70 C, where
+the row is judged (tt, VDD 1.62 V, VBAT 3.0 V), the 40 ns step read 5.537 nA and the short window 5.555 nA
+against 5.461 nA, 1.4% and 1.7% apart, so the power-down current is still drifting at 62.5 µs and
+neither setting was adopted. The figure is about 7 nA against a 100 nA row.
+
+The timer bench at ngspice's default relative tolerance (1e-3 instead of the project's 1e-4) read 1.9698,
+2.3227 and 1.5958 µs at tt, ss_cold and ff_hot against 1.9699, 2.3223 and 1.5939 µs, at most 0.12% apart,
+and the 1320 ns enable set no OVERRUN in either (runs timer_rel3n_CORNER and timer_old_CORNER, pulse
+generator's schematic). It took about 2,010 s a run against about 3,600 s on the same loaded machine, so
+the timer bench now runs at the default tolerance.
+
+
+## The drawn pulse generator is slower than its schematic
+
+The pulse generator is drawn (154.8 x 25.7 µm) and passes DRC, LVS and extraction in its own
+configuration, but its extraction carries about 300 fF of wiring. The nets that set the timing carry far
+more than the 2 to 5 fF estimates of the schematic: SENSE 29 fF (about 10 fF of it the MIM bottom plates
+to VSS and 9 fF to LEAD), EDGE 14 fF, AMP 13 fF, PA 9.5 fF, PB 13 fF and LAST_B 9 fF. Its own bench
+(0.3 V of 112 MHz on each coil terminal) shows two effects:
+
+| Corner | Pulses missing or extra, extracted | Schematic | PA width, extracted | Schematic |
+|---|---|---|---|---|
+| tt | 1 extra PA | 3 extra PB | 0.72 ns | 0.59 ns |
+| ss_cold | 2 PB missing | 0 | 0.98 ns | 0.84 ns |
+| ff_hot | 0 | 0 | 0.75 ns | 0.50 ns |
+
+The hold chain that enables the other diagonal runs about 1 ns slower with its wiring, so at ss_cold the
+window for B opens after B's trigger. Removing the wiring of any one group of hold nets from a copy of the
+extraction brought the count back to 0, so the margin is thin. At tt EDGE trips again about 0.4 ns after
+a trip at this small drive, in the schematic too, and a lighter EDGE made that visible. In the burst bench
+with the pulse generator extracted, start-up read 2.35 cycles at tt and 3.63 at ss_cold, the pulses
+lasted 1.09 and 0.89 ns at tt and 2.08 and 1.19 ns at ss_cold, the coil went 0.64 V past the rails at
+tt, and efficiency fell to 32.9% at ss_cold with the carrier at 98.3 MHz (runs pgx_burst_tt and
+pgx_burst_ss_cold). The fix is a hold that does not rest on four long-channel inverters and a redrawn
+latch and hold region with short nets. Until then the macro's benches simulate the pulse generator's
+schematic, which no longer has the wire-load estimates.
