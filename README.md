@@ -34,56 +34,60 @@ with estimated wire loads.
 
 ## Results
 
-The extracted figures come from `.ci/run` on a fresh clone of commit c1b11a1, in which every bench
+The extracted figures come from `.ci/run` on a fresh clone of commit 142b748, in which every bench
 simulates the H-bridge, the start-up switches and the comparator from their extraction and the rest of the
-macro from its schematic. The schematic figures come from `signoff sim ... --schematic` on commit 5736057
-(burst benches) and from the packet bench on commit c407756 (packet); the drawn blocks' schematics carry no
-estimated wire loads any more. signoff itself labels the extracted column "schematic", because the other
-blocks still are. A blank cell was not run.
+macro, the pulse generator included, from its schematic. The schematic figures come from
+`signoff sim signoff/tavio.toml burst --schematic` on the same commit, one run a corner. The packet, pd and
+timer benches were not run on the schematic, and a blank cell was not run. signoff itself labels the
+extracted column "schematic", because most blocks still are.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup: enable to 80% of peak (cycles) | at most 2 | 1.86 | 1.92 | 3.56 | 3.72 | 2.20 | 2.25 | pending |
-| eff_typ: injection efficiency at tt | at least 55% | 65.6% | 64.8% | | | | | met |
-| eff_all: 8 mismatch samples at tt, worst | at least 45% | | 64.6% | | | | | met |
-| eff_corners: efficiency at every corner (own row) | at least 45% | 65.6% | 64.8% | 55.3% | 54.6% | 62.4% | 61.7% | met |
-| eff_stretch: efficiency at tt, stretch | at least 62% | 65.6% | 64.8% | | | | | met |
-| amp_end: amplitude at the end of 800 ns | at least 60% | 87.5% | 87.3% | 74.1% | 73.7% | 85.7% | 85.6% | met |
-| main_carrier: carrier (MHz) | 107.5 to 116.5 at tt | 110.41 | 109.81 | 105.24 | 104.73 | 112.30 | 111.71 | met |
-| sense_stability: extra injection pulses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| rail_excursion: coil beyond VSS or VDEC (own row, V) | at most 0.3 | 0.29 | 0.29 | 0.79 | 1.05 | 0.41 | 0.19 | pending |
-| low_vdec_startup: 1320 ns from a drained decap (own row, cycles) | at most 2 | 2.37 | 2.40 | 5.40 | 5.05 | 2.27 | 2.30 | pending |
-| wake: PD release to settled (ms) | at most 2 | 1.353 | 1.356 | 1.729 | 1.735 | | 1.027 | met |
-| ibat_peak: battery current while refilling (µA) | at most 15 | 10.12 | 10.12 | 7.29 | 7.30 | | 15.14 | see below |
-| ibat_avg: battery current once settled (µA) | at most 1 | 0.415 | 0.416 | 0.459 | 0.461 | | 0.436 | met |
-| cm_before_pulse: common-mode error (mV) | at most 50 | 3.0 | 3.1 | 6.3 | 5.2 | | 43.2 | met |
-| main_bursts: enables giving a full burst | 100% | 50% | 50% | 0% | 0% | | 0% | pending |
-| pd_current: power-down at 70 C, worst supplies (nA) | at most 100 | | 7.24 | | 6.86 | | 8.40 | met |
-| pd_vdd_absent: VDD 0 V, VBAT 4.2 V, 70 C (own row, nA) | at most 100 | | 0.16 | | 0.08 | | 0.38 | met |
-| burst_timer: stuck enable to OVERRUN (own row, µs) | 1.4 to 2.6 | | 1.970 | | 2.323 | | 1.596 | met |
-| long_burst_overrun: 1320 ns enable sets OVERRUN (own row) | never | | no | | no | | no | met |
+| startup: enable to 80% of peak (cycles) | at most 2 | 1.85 | 1.87 | 3.54 | 3.61 | 2.22 | 2.22 | pending |
+| eff_typ: injection efficiency at tt | at least 55% | 65.2% | 64.4% |  |  |  |  | met |
+| eff_all: 8 mismatch samples at tt, worst | at least 45% |  | 64.3% |  |  |  |  | met |
+| eff_corners: efficiency at every corner (own row) | at least 45% | 65.2% | 64.4% | 57.4% | 56.7% | 61.4% | 61.2% | met |
+| eff_stretch: efficiency at tt, stretch | at least 62% | 65.2% | 64.4% |  |  |  |  | met |
+| amp_end: amplitude at the end of 800 ns | at least 60% | 87.6% | 87.3% | 77.0% | 76.5% | 85.7% | 85.5% | met |
+| main_carrier: carrier (MHz) | 107.5 to 116.5 at tt | 110.59 | 110.01 | 105.72 | 105.17 | 112.46 | 111.85 | met |
+| sense_stability: extra injection pulses | 0 | 0 | 0 | 0 | 0 | 3 | 1 | pending |
+| rail_excursion: coil beyond VSS or VDEC (own row, V) | at most 0.3 | 0.29 | 0.28 | 0.92 | 0.82 | 0.54 | 0.25 | pending |
+| low_vdec_startup: 1320 ns from a drained decap (own row, cycles) | at most 2 |  | 2.39 |  | 5.07 |  | 2.26 | pending |
+| wake: PD release to settled (ms) | at most 2 |  | 1.353 |  | 1.729 |  | 1.025 | met |
+| ibat_peak: battery current while refilling (µA) | at most 15 |  | 10.12 |  | 7.31 |  | 14.07 | met |
+| ibat_avg: battery current once settled (µA) | at most 1 |  | 0.416 |  | 0.459 |  | 0.435 | met |
+| cm_before_pulse: common-mode error (mV) | at most 50 |  | 3.2 |  | 5.4 |  | 43.6 | met |
+| main_bursts: enables giving a full burst | 100% |  | 50% |  | 0% |  | 50% | pending |
+| pd_current: power-down at 70 C, worst supplies (nA) | at most 100 |  | 7.29 |  | 6.97 |  | 8.47 | met |
+| pd_vdd_absent: VDD 0 V, VBAT 4.2 V, 70 C (own row, nA) | at most 100 |  | 0.16 |  | 0.08 |  | 0.38 | met |
+| burst_timer: stuck enable to OVERRUN (own row, µs) | 1.4 to 2.6 |  | 1.970 |  | 2.323 |  | 1.596 | met |
+| long_burst_overrun: 1320 ns enable sets OVERRUN (own row) | never |  | no |  | no |  | no | met |
 | model_match, avg_power | 10%, 25 µW | | | | | | | pending, the model is not built |
 | seq_bench, seq_reset, flow rows | | | | | | | | pending, not built |
 
-At tt the extracted burst draws 2.17 nJ from the decap and 0.88 nJ from VDD, and puts 1.41 nJ into the
+At tt the extracted burst draws 2.16 nJ from the decap and 0.87 nJ from VDD, and puts 1.39 nJ into the
 coil's loss with a peak differential swing of 3.29 V from a 3.6 V decap. Start-up misses its 2 cycles at
-ss_cold and ff_hot because the injection instant does not follow the tank over the corners (0.4 ns late at
-ss_cold, 0.8 ns early at ff_hot) and the kick's own half cycle gets no injection. The loop was redesigned
+ss_cold and ff_hot because the injection instant does not follow the tank over the corners (0.3 ns late at
+ss_cold, 0.9 ns early at ff_hot) and the kick's own half cycle gets no injection. The loop was redesigned
 five times to fix that, and each attempt started later than the first cut (doc/design_notes.md), so the
-first cut is kept and the rows stay on the pending list. The planted circuit fault (the diagonals' gate
-pulses swapped at the drivers) is caught by eff_typ, and the planted layout fault (a comparator gate tied
-to the wrong net in the layout script) by LVS.
+first cut is kept and the rows stay on the pending list. In the packet, the second enable at tt starts in
+2.36 cycles from a decap that 250 µs could not refill, and at ss_cold neither enable starts in time, so
+main_bursts reads 50% and 0%. The planted circuit fault (the diagonals' gate pulses swapped at the
+drivers) is caught by eff_typ, and the planted layout fault (a comparator gate tied to the wrong net in the
+layout script) by LVS.
 
-The packet and pd figures above were taken with a power-on reset that senses the VDD level. In that run
-the peak battery current at ff_hot was 15.14 µA, a spike at the moment EN rises, against the 15 µA row
-that the RC power-on delay meets (14.07 µA in the previous landing's packet run, and 14.07 µA in the
-first 150 µs of the packet deck at ff_hot on this tree, where the peak falls). The level-sensing reset
-was therefore withdrawn, and the macro in this tree has the RC delay again (doc/design_notes.md).
+The pulse generator lost its estimated wire loads when it was drawn, because its LVS compares the
+schematic with the drawing. Its schematic then fires one extra injection pulse at ff_hot in the macro
+(three with every block schematic), so sense_stability is open. Its extraction is not yet usable in the
+macro: with it the burst bench read 2.35 cycles to 80% and 0.64 V past the rails at tt, and 32.9%
+efficiency at ss_cold (doc/design_notes.md). Its own configuration passes DRC, LVS and extraction, and its
+row on missing or extra pulses is open.
 
-That `.ci/run` took 5804 s (97 minutes) of wall time on 8 cores, far over the 40 minutes aimed at and the
-60 allowed. The packet bench sets it: 78.5 minutes a corner, most of it the clock edges drawn in 100 ps
-segments through the 2.2 ms wake-up, and signoff starts it only after the first eight burst runs and runs
-the planted fault after it. It is on the pending list as ci_time.
+That `.ci/run` took 5328 s (89 minutes) of wall time on 8 cores, over the 40 minutes aimed at and the 60
+allowed. The packet bench sets it at 71 minutes a run, most of it the 2.2 ms clocked wake-up, and signoff
+starts it only after the first eight burst runs and runs the planted fault after it. A single fast clock
+edge would halve the wake-up's cost but moved the packet's figures, so it was not adopted. It is on the
+pending list as ci_time.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on
 the pending list, [signoff/pending](signoff/pending), which CI prints at the end of each run. The drawn

@@ -42,36 +42,37 @@ through the limiter.
 
 ## Performance
 
-The figures below come from `.ci/run` on a fresh clone of commit c1b11a1, in which the H-bridge, the
-start-up switches and the comparator are simulated from their extraction and the rest of the macro from
-its schematic. Corners are tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C), ss_cold (ss, res and cap high,
-VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap low, VBAT 4.2 V behind 10 kΩ, VDD
-1.98 V, 70 C).
+The figures below come from `.ci/run` on a fresh clone of commit 142b748, in which the H-bridge, the
+start-up switches and the comparator are simulated from their extraction and the rest of the macro, the
+pulse generator included, from its schematic. Corners are tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C),
+ss_cold (ss, res and cap high, VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap low,
+VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
 
 | Parameter | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Carrier frequency | 109.8 MHz | 104.7 MHz | 111.7 MHz | 107.5 to 116.5 MHz at tt |
-| Peak differential swing | 3.29 V | 3.54 V | 3.91 V | |
-| Enable to 80% of peak | 1.92 cycles | 3.72 cycles | 2.25 cycles | 2 cycles |
-| Injection efficiency | 64.8% | 54.6% | 61.7% | 55% at tt, 45% everywhere |
-| Amplitude at the end of 800 ns | 87.3% | 73.7% | 85.6% | 60% |
-| Coil terminal beyond VSS or VDEC | 0.29 V | 1.05 V | 0.19 V | 0.3 V |
-| Injection start against the tank peak, A and B (median) | -0.40, -0.50 ns | +0.41, +0.30 ns | -0.82, -0.87 ns | ±0.35 ns budget |
-| Decap energy per 800 ns burst | 2.17 nJ | 2.78 nJ | 2.95 nJ | |
-| VDD energy per burst | 0.88 nJ | 0.56 nJ | 1.42 nJ | 1 nJ budget |
-| Wake-up from an empty decap | 1.36 ms | 1.74 ms | 1.03 ms | 2 ms |
-| Peak battery current while refilling | 10.1 µA | 7.3 µA | 15.1 µA | 15 µA |
+| Carrier frequency | 110.0 MHz | 105.2 MHz | 111.8 MHz | 107.5 to 116.5 MHz at tt |
+| Peak differential swing | 3.29 V | 3.45 V | 3.93 V | |
+| Enable to 80% of peak | 1.87 cycles | 3.61 cycles | 2.22 cycles | 2 cycles |
+| Injection efficiency | 64.4% | 56.7% | 61.2% | 55% at tt, 45% everywhere |
+| Amplitude at the end of 800 ns | 87.3% | 76.5% | 85.5% | 60% |
+| Coil terminal beyond VSS or VDEC | 0.28 V | 0.82 V | 0.25 V | 0.3 V |
+| Extra injection pulses | 0 | 0 | 1 | 0 |
+| Injection start against the tank peak, A and B (median) | -0.46, -0.57 ns | +0.33, +0.21 ns | -0.89, -0.92 ns | ±0.35 ns budget |
+| Decap energy per 800 ns burst | 2.16 nJ | 2.61 nJ | 2.98 nJ | |
+| VDD energy per burst | 0.87 nJ | 0.56 nJ | 1.42 nJ | 1 nJ budget |
+| Wake-up from an empty decap | 1.35 ms | 1.73 ms | 1.03 ms | 2 ms |
+| Peak battery current while refilling | 10.1 µA | 7.3 µA | 14.1 µA | 15 µA |
 | Battery current once settled | 0.42 µA | 0.46 µA | 0.44 µA | 1 µA |
-| Coil common-mode error before an enable | 3.1 mV | 5.2 mV | 43.2 mV | 50 mV |
-| Power-down current at 70 C, worst supplies | 7.2 nA | 6.9 nA | 8.4 nA | 100 nA |
+| Coil common-mode error before an enable | 3.2 mV | 5.4 mV | 43.6 mV | 50 mV |
+| Power-down current at 70 C, worst supplies | 7.3 nA | 7.0 nA | 8.5 nA | 100 nA |
 | Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.60 µs | 1.4 to 2.6 µs |
 
 Start-up misses its limit at ss_cold and ff_hot, because the injection instant does not yet follow the
 tank over process and temperature and the kick's own half cycle gets no injection. The coil terminals go
-past the rails at ss_cold for the same reason. Both are on the pending list. The wake-up, battery-current,
-common-mode and power-down figures were taken with a level-sensing power-on reset that was withdrawn
-afterwards, because its switch-on spike took the peak battery current at ff_hot to 15.1 µA. With the RC
-power-on delay that the macro has now, the previous release read 14.07 µA there.
+past the rails at ss_cold for the same reason. The extra pulse at ff_hot appeared when the pulse
+generator lost its estimated wire loads, and in its own testbench the same stage trips again about 0.4 ns
+after a trip once its output node is light. All three are on the pending list.
+
 The plot below shows the tt burst: the whole burst, its first 50 ns with the NMOS gate pulses of the two
 diagonals, and the decap droop. It is written by `python3 -m tavio.plot` from the burst bench's tt run in that same .ci/run.
 

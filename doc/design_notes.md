@@ -306,8 +306,8 @@ ff_hot, and a single 50 ps edge took about the same. The divider closed at 112.5
 1.9125 ms in all seven runs, so no flip-flop missed an edge.
 
 The whole packet was then run with the single 100 ps edge and with the committed deck at every corner
-(runs edge_CORNER and old_CORNER, ppmnew_tt for the committed deck at tt, schematic with the H-bridge,
-start-up switches and comparator extracted). The single edge took 2,515 to 3,100 s a run against about
+(runs edge_CORNER and old_CORNER, ppmnew_tt for the committed deck at tt, with the H-bridge, start-up
+switches and comparator extracted and the pulse generator's schematic with its wire estimates). The single edge took 2,515 to 3,100 s a run against about
 5,960 s for the committed deck, all five started together on a machine running 10 to 12 simulations on 8
 cores.
 
@@ -323,7 +323,7 @@ cores.
 
 The wake-up and battery figures hold to 0.1%, but the common mode before the enables moved by up to 24%
 and the second start-up by 0.03 cycles at tt, and at ff_hot the first enable's kick was followed by no
-injection at all with the single edge. The likely path, not traced in the runs, is the edge's charge
+growth at all with the single edge: the tank rang down from the kick. The likely path, not traced in the runs, is the edge's charge
 through the kit buffer and the sequencer's cells into the supplies. The single edge was not adopted. At
 ff_hot the first burst's start is marginal either way (2.21 cycles with the committed clock), which is
 listed with main_bursts.
@@ -332,16 +332,17 @@ listed with main_bursts.
 
 The pd bench averages the supply currents from 22.5 to 62.5 µs at a 10 ns step. At tt and 27 C a 100 ns
 step moved ipd by 0.53%, a 40 ns step by 0.03% and a window ending at 42.5 µs by 0.002%. At 70 C, where
-the row is judged (tt, VDD 1.62 V, VBAT 3.0 V), the 40 ns step read 5.537 nA and the short window 5.555 nA
-against 5.461 nA, 1.4% and 1.7% apart, so the power-down current is still drifting at 62.5 µs and
-neither setting was adopted. The figure is about 7 nA against a 100 nA row.
+the row is judged (tt, VDD 1.62 V, VBAT 3.0 V), the 40 ns step read 5.537 nA against 5.461 nA on the same
+tree, 1.4% apart, so it was not adopted. The short window was run at that point only after the pulse
+generator had lost its wire estimates, and read 5.555 nA against 5.564 nA for the committed setting on
+that tree (the fresh-clone .ci/run of 142b748), 0.16% apart. It was not run at the other corners and
+supply points, so it was not adopted either. The figure is about 7 nA against a 100 nA row.
 
 The timer bench at ngspice's default relative tolerance (1e-3 instead of the project's 1e-4) read 1.9698,
 2.3227 and 1.5958 µs at tt, ss_cold and ff_hot against 1.9699, 2.3223 and 1.5939 µs, at most 0.12% apart,
 and the 1320 ns enable set no OVERRUN in either (runs timer_rel3n_CORNER and timer_old_CORNER, pulse
 generator's schematic). It took about 2,010 s a run against about 3,600 s on the same loaded machine, so
 the timer bench now runs at the default tolerance.
-
 
 ## The drawn pulse generator is slower than its schematic
 
