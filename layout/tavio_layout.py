@@ -217,10 +217,8 @@ def draw_hbridge(layout, cell):
 
     # Tuning capacitor, centred, top plate COILP
     half = 22.36 / 2
-    sheet.box("capm", -half, 2.0, half, 2.0 + 22.36)
+    mim(sheet, -half, 2.0, 22.36, 22.36)
     sheet.box("met3", -half - 0.2, 1.8, half + 0.2, 2.2 + 22.36)
-    sheet.box("met4", -half + 0.195, 2.195, half - 0.195, 2.0 + 22.36 - 0.195)
-    cut_array(sheet, "via3", -half + 0.3, 2.3, half - 0.3, 2.0 + 22.36 - 0.3, margin=0.0)
     cap_y = (3.0, 23.4)
 
     # Both halves, the right one mirrored
@@ -329,6 +327,9 @@ class Channel:
 
     def connect(self, net, x, y):
         stub(self.sheet, x, y, self.y[net])
+        self.reach(net, x)
+
+    def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
         self.span[net] = (min(low, x), max(high, x))
 
@@ -624,10 +625,6 @@ class Bus(Channel):
         self.sheet.box("met4", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
         self.reach(net, x)
         self.stubs.append(("met4", net, x, min(y, track), max(y, track)))
-
-    def reach(self, net, x):
-        low, high = self.span.get(net, (x, x))
-        self.span[net] = (min(low, x), max(high, x))
 
     def draw(self):
         for first, second in itertools.combinations(self.stubs, 2):
