@@ -66,14 +66,38 @@ xlslim ENI LIMON LIMG VDD VBAT VSS tavio_ls
 xnlimoff LIMON ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplim LIMX LIMG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Limiter, 320 kOhm
-* Sets the refill peak to 14.3 uA at ff, 4.2 V, 10 kOhm and 70 C.
-xrlim LIMX VDEC VSS sky130_fd_pr__res_high_po w=0.69 l=680
+* Limiter, a current mirror of about 1:100
+* A constant refill current brings the decap back within 250 us of a burst, where a
+* resistor that meets the same peak leaves it 0.27 V low at tt. The reference runs from
+* the switched node, so nothing flows in power-down.
+xplimref LIMB LIMB LIMX LIMX sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 95 um sets about 12 uA at ff, 4.2 V, res low and 70 C, and 3.6 uA at ss, 3.0 V and 0 C.
+xplimout LIMO LIMB LIMX LIMX sky130_fd_pr__pfet_g5v0d10v5 w=95 l=5 nf=5 ad=16.53 as=16.53 pd=115.74 ps=115.74
+* Holds the mirror gate at its source while the switch closes, so it ramps on without a spike.
+xclimb LIMB LIMX sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Reference of about 0.16 uA at tt
+xrlimref1 LIMB limref1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref2 limref1 limref2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref3 limref2 limref3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref4 limref3 limref4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref5 limref4 limref5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref6 limref5 limref6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref7 limref6 limref7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref8 limref7 limref8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref9 limref8 limref9 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref10 limref9 limref10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref11 limref10 limref11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref12 limref11 limref12 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref13 limref12 limref13 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref14 limref13 limref14 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrlimref15 limref14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+* 20 kOhm in series caps the current if the mirror gate is ever pulled low
+xrlim LIMO VDEC VSS sky130_fd_pr__res_high_po w=0.69 l=42
 
-* VBAT decoupling, 5.4 pF
+* VBAT decoupling, 10.8 pF
 * Supplies the switch-on charge of the limiter and divider nodes, which would otherwise
 * show up as 20-30 uA spikes through the battery resistance.
-xcvbat VBAT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xcvbat VBAT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * Decap, 1.3 nF
 xcdec VDEC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=715
@@ -98,10 +122,11 @@ xrdiv10 div9 div10 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv11 div10 div11 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrdiv12 div11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* VCM hold, 60 pF
-* With the 3 MOhm source this settles to 50 mV in about 0.5 ms, and it keeps the charge
-* that a burst pulls through the coil bias resistors to a few mV.
-xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+* VCM hold, 14.5 pF
+* With the 3 MOhm source VCM follows half the battery pin within about 45 us. The refill
+* after a burst pulls the pin down through the battery resistance, and a slower hold
+* would still be off by tens of mV at the next enable.
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 
 * Coil bias, 500 kOhm each
 * A burst that moves the coil common mode pumps charge into the hold capacitor through
@@ -119,4 +144,5 @@ cw_ENB ENB VSS 20f
 cw_EN EN VSS 10f
 cw_LIMG LIMG VSS 5f
 cw_DIVG DIVG VSS 5f
+cw_LIMB LIMB VSS 5f
 .ends tavio_supply

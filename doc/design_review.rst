@@ -40,8 +40,10 @@ First review
    * - R3
      - At ff_hot the limiter plus the divider's inrush into an empty hold capacitor reach 15.4 uA.
      - blocks ibat_peak
-     - The divider is at least 10 MOhm and is closed 20 clocks (100 us) into wake-up, after the limiter
-       peak.
+     - The limiter is a current mirror that holds the refill near 12 uA at ff_hot whatever VDEC is,
+       the divider is at least 10 MOhm and is closed 20 clocks (100 us) into wake-up, and 10.8 pF on VBAT
+       takes the charge of the divider's switch-on edge (the first mirror, at 13 uA with 5.4 pF, read
+       15.6 uA there).
      - ibat_peak at every corner; the res low, 0 C crossing run is listed as crossings
    * - R4
      - The sequencer sits behind the header, so its flip-flops power up arbitrary and READY can rise with

@@ -2,7 +2,7 @@
 
 Tavio is a hard transmitter macro on SKY130 for the radio of a syringe-implantable sensor node. A rising
 edge on PPM_EN starts a 112 MHz burst on an off-chip 1 x 8 mm² coil, and the burst lasts as long as PPM_EN
-stays high. Each burst is paid for by the macro's own 1.3 nF MIM decap, which a 320 kΩ limiter refills from
+stays high. Each burst is paid for by the macro's own 1.3 nF MIM decap, which a current-limited switch refills from
 the thin-film battery between pulses. A switched-capacitor kick starts the tank, and an H-bridge then tops
 it up only near its voltage peaks, when its switches see almost no voltage. Between packets the macro is
 powered down and draws nanoamps.
@@ -13,8 +13,8 @@ Sensor Nodes" (Section IV-A), re-designed for SKY130.
 ## Block diagram
 
 ```
- VBAT ──┬─[switch]─[limiter 320k]─┬─ VDEC ══ decap 1.3 nF
-        └─[switch]─[divider]──────┼─ VCM ══ hold cap ─[2 x 500k]─ COILP, COILN
+ VBAT ──┬─[switch]─[mirror, 4-12 µA]─┬─ VDEC ══ decap 1.3 nF
+        └─[switch]─[divider]─────────┼─ VCM ══ hold cap ─[2 x 500k]─ COILP, COILN
  VDD ───[header, off in power-down]─ VDDI
  VDD (always on): power-on delay, EN = VDD present and PD low, READY gate, reset synchroniser
 

@@ -368,3 +368,80 @@ tt, and efficiency fell to 32.9% at ss_cold with the carrier at 98.3 MHz (runs p
 pgx_burst_ss_cold). The fix is a hold that does not rest on four long-channel inverters and a redrawn
 latch and hold region with short nets. Until then the macro's benches simulate the pulse generator's
 schematic, which no longer has the wire-load estimates.
+
+## A clock that is coarse until READY ran slower
+
+To cut the packet bench's clocked wake-up without touching its bursts, the clock was drawn by a
+behavioural source that followed a single 100 ps edge until a set time and the committed 20-segment edge
+after it, with the single edge's corners placed on corners of the fine one. Two switch times were run at
+every corner: 1.9 ms, just before READY, and 2.2 ms, ten clocks before the first enable (runs
+ppm_CORNER in the h1 and h2 work trees, three blocks extracted, pulse generator schematic). All six were
+still running after 90 minutes on a machine with 10 simulations on 8 cores, when the committed deck with
+the current-mirror limiter had finished its ff_hot run in 66 minutes beside them, so they were stopped
+without figures. The switched source costs more than the forced points that it saves, and the committed
+clock stays.
+
+## A redrawn pulse generator passed on its own but not in the macro
+
+A second drawing of the pulse generator replaced the four 1 µm hold inverters by two of 1.5 µm, made each
+output gate hold its own pulse (PAN = not((EDGE or PA) and GO_A), PB = not((EDGE and PBN) or STOP_B)),
+lengthened the EDGE feedback resistor to 80 µm and shortened the pulse-end stages to 0.35 µm. Its own
+configuration then passed at every corner, from the extraction (run pg_final): trigger delay 1.53, 2.99
+and 1.31 ns and no missing or extra pulse at tt, ss_cold and ff_hot.
+
+In the macro's burst bench with that extraction, the carrier fell and the late corner lost its drive.
+
+| Corner | Start-up (cycles) | Efficiency | amp_end | Extra pulses | Rail excursion | Carrier |
+|---|---|---|---|---|---|---|
+| tt (run pg_burst2_tt) | 1.92 | 65.3% | 85.3% | 0 | 0.45 V | 108.85 MHz |
+| ss_cold (run pgx_ss_cold) | 5.17 | 40.3% | 54.3% | 0 | 1.02 V | 101.65 MHz |
+| ff_hot (run pgx_ff_hot) | 1.76 | 63.5% | 85.6% | 0 | 0.31 V | 111.04 MHz |
+
+amp_end at ss_cold misses its 60%, and the same schematic with its wire loads left out, which the macro
+would otherwise simulate, injected about 0.5 ns early at tt (efficiency 61.7%, 1.08 V past the rails, run
+pg_burst_sch_tt). Neither was adopted. The macro keeps the first drawing's schematic, and its own
+configuration keeps the first drawing with its open row on missed and extra pulses. The ff_hot run shows
+that output gates which hold their pulse remove the extra pulse there, which is the direction for the
+next drawing, together with a pulse end that tracks the carrier at ss_cold.
+
+## The resistive limiter left the decap low for the second enable
+
+In the packet at tt the 150 ns enable, 250 µs after the 800 ns one, found VDEC at 3.29 V against 3.56 V
+before the first, because 320 kΩ on 1.3 nF recovers only 45% of a burst's droop in 250 µs. The burst
+bench started from a decap at 91.4% of the battery took 2.35 cycles at tt against 1.87 from a full one
+(run burst91_tt), so the refill, not the clock edge, made the second start late. A smaller resistor
+would break the 15 µA refill peak at ff_hot.
+
+The limiter is now a PMOS current mirror on the switched battery node: a 1 µm reference fed by 15 MΩ of
+res_high_po and a 95 µm output, both 5 µm long, with 20 kΩ in series. It refills at a constant current
+whatever VDEC is, about 12 µA at ff_hot, 6.6 µA at tt and 3.6 µA at ss_cold, and its reference adds
+0.16 µA at tt to the settled battery current. A MIM capacitor from the mirror gate to its source holds
+the output off while the switch closes. Two more changes came out of the packet runs:
+
+- The first mirror (105 µm, 13 µA at ff_hot) read 15.6 µA at ff_hot. The peak sat on the divider's
+  switch-on edge 112.5 µs in, about 2.6 µA for 100 ns through the battery resistance (run ppm_ff_hot in
+  the lim work tree). The output is now 95 µm and the VBAT decoupling 10.8 pF instead of 5.4 pF.
+- The refill draws 0.2 V from the battery pin through rbat while it runs, and the 60 pF VCM hold (180 µs
+  through the divider) followed it and was still 17 mV off at the next enable at tt, against 3 mV with
+  the resistor (run ppm_tt in the lim work tree). The hold is now 14.5 pF, so VCM follows the pin back
+  within about 45 µs.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake_ms | 0.681 (1.353) | 1.198 (1.729) | 0.492 (1.025) |
+| ibat_peak_ua | 7.43 (10.12) | 4.00 (7.31) | 14.04 (14.07) |
+| ibat_avg_ua | 0.464 (0.416) | 0.345 (0.459) | 0.630 (0.435) |
+| cm_err_mv | 9.0 (3.2) | 15.5 (5.4) | 43.2 (43.6) |
+| first and second enable, cycles to 80% | 1.89, 1.89 (1.89, 2.36) | 3.73, 3.77 (3.72, 4.94) | 2.25, 2.22 (2.25, 1.79) |
+| burst_yield_pct | 100 (50) | 0 (0) | 0 (50) |
+
+The figures come from the packet bench on the schematic with the H-bridge, start-up switches and
+comparator extracted (runs ppm3_CORNER), with the resistive limiter's figures from the fresh-clone
+`.ci/run` of 142b748 in parentheses. Both enables at tt now give a full burst. The burst bench moved
+little (start-up 1.90, 3.68 and 2.22 cycles, efficiency 64.4%, 56.6% and 61.2%, runs burst_CORNER), and
+power-down at ff_hot, 70 C, reads 8.60 nA at worst (run pd_ff_hot).
+
+With the first mirror the first enable at ff_hot got no injection at all: the kick rang the tank to
+0.89 V and it rang down, while the second enable ran a full burst. A single fast clock edge had done the
+same with the resistor. The first start at ff_hot is therefore marginal whatever the limiter, and it is
+listed with main_bursts.
