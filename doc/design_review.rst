@@ -257,10 +257,11 @@ figures in the failing case are from the schematic.
        the timer bench stops 3 us after the stuck enable, and the pd bench saves only the two supply
        currents. The burst settings were compared with the committed ones at every corner, the packet's only
        in part (design notes).
-     - .ci/run prints each bench's wall time and the whole. Not met: the fresh-clone run of 142b748 took
-       89 minutes, 71 of them in the packet bench (listed as ci_time). A single fast clock edge halved the packet's
+     - .ci/run prints each bench's wall time and the whole. Not met: the fresh-clone run of 3765e90 took
+       74 minutes, 61 of them in the packet bench (listed as ci_time). A single fast clock edge halved the packet's
        wake-up cost but moved the common mode by up to 24% and the start-up by 0.03 cycles, and at
-       ff_hot the first burst did not start, so it was not adopted. The timer bench now runs at the
+       ff_hot the first burst did not start, so it was not adopted. A clock switched from single to
+       segmented edges by a behavioural source ran slower than the committed one. The timer bench now runs at the
        default relative tolerance. A 40 ns pd step moved its figure by 1.4% at 70 C and was not
        adopted (design notes)
    * - V12

@@ -43,7 +43,7 @@ and the common mode needs the rest of the 250 µs to follow the battery pin back
 
 ## Performance
 
-The figures below come from `.ci/run` on a fresh clone of commit 142b748, in which the H-bridge, the
+The figures below come from `.ci/run` on a fresh clone of commit 3765e90, in which the H-bridge, the
 start-up switches and the comparator are simulated from their extraction and the rest of the macro, the
 pulse generator included, from its schematic. Corners are tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C),
 ss_cold (ss, res and cap high, VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap low,
@@ -52,20 +52,21 @@ VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
 | Parameter | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Carrier frequency | 110.0 MHz | 105.2 MHz | 111.8 MHz | 107.5 to 116.5 MHz at tt |
-| Peak differential swing | 3.29 V | 3.45 V | 3.93 V | |
-| Enable to 80% of peak | 1.87 cycles | 3.61 cycles | 2.22 cycles | 2 cycles |
-| Injection efficiency | 64.4% | 56.7% | 61.2% | 55% at tt, 45% everywhere |
-| Amplitude at the end of 800 ns | 87.3% | 76.5% | 85.5% | 60% |
-| Coil terminal beyond VSS or VDEC | 0.28 V | 0.82 V | 0.25 V | 0.3 V |
+| Peak differential swing | 3.28 V | 3.45 V | 3.93 V | |
+| Enable to 80% of peak | 1.90 cycles | 3.68 cycles | 2.22 cycles | 2 cycles |
+| Injection efficiency | 64.4% | 56.6% | 61.2% | 55% at tt, 45% everywhere |
+| Amplitude at the end of 800 ns | 87.4% | 76.5% | 85.6% | 60% |
+| Coil terminal beyond VSS or VDEC | 0.28 V | 0.81 V | 0.25 V | 0.3 V |
 | Extra injection pulses | 0 | 0 | 1 | 0 |
 | Injection start against the tank peak, A and B (median) | -0.46, -0.57 ns | +0.33, +0.21 ns | -0.89, -0.92 ns | ±0.35 ns budget |
-| Decap energy per 800 ns burst | 2.16 nJ | 2.61 nJ | 2.98 nJ | |
+| Decap energy per 800 ns burst | 2.15 nJ | 2.60 nJ | 2.98 nJ | |
 | VDD energy per burst | 0.87 nJ | 0.56 nJ | 1.42 nJ | 1 nJ budget |
-| Wake-up from an empty decap | 1.35 ms | 1.73 ms | 1.03 ms | 2 ms |
-| Peak battery current while refilling | 10.1 µA | 7.3 µA | 14.1 µA | 15 µA |
-| Battery current once settled | 0.42 µA | 0.46 µA | 0.44 µA | 1 µA |
-| Coil common-mode error before an enable | 3.2 mV | 5.4 mV | 43.6 mV | 50 mV |
-| Power-down current at 70 C, worst supplies | 7.3 nA | 7.0 nA | 8.5 nA | 100 nA |
+| Wake-up from an empty decap | 0.68 ms | 1.20 ms | 0.49 ms | 2 ms |
+| Peak battery current while refilling | 7.4 µA | 4.0 µA | 14.0 µA | 15 µA |
+| Battery current once settled | 0.46 µA | 0.35 µA | 0.63 µA | 1 µA |
+| Coil common-mode error before an enable | 9.0 mV | 15.5 mV | 43.2 mV | 50 mV |
+| Enables of the packet giving a full burst | 2 of 2 | 0 of 2 | 0 of 2 | every enable |
+| Power-down current at 70 C, worst supplies | 7.2 nA | 6.8 nA | 8.6 nA | 100 nA |
 | Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.60 µs | 1.4 to 2.6 µs |
 
 Start-up misses its limit at ss_cold and ff_hot, because the injection instant does not yet follow the
@@ -85,5 +86,6 @@ Connect the coil directly between COILP and COILN, with its bond wires and pads 
 tunes a 200 nH coil with 9.1 pF of self-capacitance to about 109 MHz with its own 1.0 pF MIM capacitor
 and its device capacitance. VCM is internal, and the coil needs no bias of its own.
 
-The battery must see the macro's own 5.4 pF of VBAT decoupling only. A larger external capacitor on VBAT
-is harmless, but the battery's source resistance sets how fast the decap refills.
+The battery must see the macro's own 10.8 pF of VBAT decoupling only. A larger external capacitor on VBAT
+is harmless. The refill current is set by the macro, but it pulls the battery pin down by the battery's
+source resistance times that current while the decap refills, and the coil common mode follows the pin.

@@ -443,5 +443,10 @@ power-down at ff_hot, 70 C, reads 8.60 nA at worst (run pd_ff_hot).
 
 With the first mirror the first enable at ff_hot got no injection at all: the kick rang the tank to
 0.89 V and it rang down, while the second enable ran a full burst. A single fast clock edge had done the
-same with the resistor. The first start at ff_hot is therefore marginal whatever the limiter, and it is
-listed with main_bursts.
+same with the resistor. That packet was run again to the end of the first enable with the control nodes
+saved. START rose 0.8 ns after PPM_EN and fell about 4.7 ns later, within 1 ns after COILN had crossed COILP,
+while the comparator's output never left 0 V and LOOP never rose, so the H-bridge was never enabled. The
+comparator is powered only while START is high, so the START timeout ended the start phase just before the
+comparator would have tripped. Why the timeout did not set LOOP, as it is meant to, was not traced,
+because ARM and the timeout node were not saved. The first start at ff_hot is therefore marginal whatever
+the limiter, and it is listed with main_bursts.
