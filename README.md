@@ -70,7 +70,7 @@ ss_cold and ff_hot because the injection instant does not follow the tank over t
 ss_cold, 0.9 ns early at ff_hot) and the kick's own half cycle gets no injection. The loop was redesigned
 five times to fix that, and each attempt started later than the first cut (doc/design_notes.md), so the
 first cut is kept and the rows stay on the pending list. In the packet both enables at tt give a full
-burst, because the limiter is now a current mirror that refills the decap within about 100 µs. At ss_cold
+burst, because the limiter is now a current mirror that refills the decap within about 120 µs. At ss_cold
 and ff_hot both enables start too late, as in the burst bench, so main_bursts is still open. The planted
 circuit fault (the diagonals' gate pulses swapped at the drivers) is caught by eff_typ, and the planted
 layout fault (a comparator gate tied to the wrong net in the layout script) by LVS.

@@ -38,7 +38,7 @@ burst.
 A burst longer than the burst timer (at least 1.4 µs at every corner) is cut, and OVERRUN makes the
 sequencer hold READY and ARM low for 100 clocks and until PPM_EN is low. Keep enables within 150 to
 1320 ns and at least 250 µs apart. The limiter refills the decap at a constant current (about 4 µA at
-ss_cold, 7 µA at tt and 12 µA at ff_hot), so an 800 ns burst is paid back within about 100 µs at tt,
+ss_cold, 7 µA at tt and 12 µA at ff_hot), so an 800 ns burst is paid back within about 120 µs at tt,
 and the common mode needs the rest of the 250 µs to follow the battery pin back.
 
 ## Performance

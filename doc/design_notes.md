@@ -378,8 +378,8 @@ every corner: 1.9 ms, just before READY, and 2.2 ms, ten clocks before the first
 ppm_CORNER in the h1 and h2 work trees, three blocks extracted, pulse generator schematic). All six were
 still running after 90 minutes on a machine with 10 simulations on 8 cores, when the committed deck with
 the current-mirror limiter had finished its ff_hot run in 66 minutes beside them, so they were stopped
-without figures. The switched source costs more than the forced points that it saves, and the committed
-clock stays.
+without figures. The switched clock saved no time here, for a reason not traced, and the committed clock
+stays.
 
 ## A redrawn pulse generator passed on its own but not in the macro
 
@@ -414,8 +414,8 @@ would break the 15 µA refill peak at ff_hot.
 
 The limiter is now a PMOS current mirror on the switched battery node: a 1 µm reference fed by 15 MΩ of
 res_high_po and a 95 µm output, both 5 µm long, with 20 kΩ in series. It refills at a constant current
-whatever VDEC is, about 12 µA at ff_hot, 6.6 µA at tt and 3.6 µA at ss_cold, and its reference adds
-0.16 µA at tt to the settled battery current. A MIM capacitor from the mirror gate to its source holds
+whatever VDEC is, about 12 µA at ff_hot, 6.6 µA at tt and 3.6 µA at ss_cold, from a deck of the limiter
+alone. Its reference draws about 0.16 µA at tt there. A MIM capacitor from the mirror gate to its source holds
 the output off while the switch closes. Two more changes came out of the packet runs:
 
 - The first mirror (105 µm, 13 µA at ff_hot) read 15.6 µA at ff_hot. The peak sat on the divider's
@@ -446,7 +446,8 @@ With the first mirror the first enable at ff_hot got no injection at all: the ki
 same with the resistor. That packet was run again to the end of the first enable with the control nodes
 saved. START rose 0.8 ns after PPM_EN and fell about 4.7 ns later, within 1 ns after COILN had crossed COILP,
 while the comparator's output never left 0 V and LOOP never rose, so the H-bridge was never enabled. The
-comparator is powered only while START is high, so the START timeout ended the start phase just before the
-comparator would have tripped. Why the timeout did not set LOOP, as it is meant to, was not traced,
-because ARM and the timeout node were not saved. The first start at ff_hot is therefore marginal whatever
+comparator is powered only while START is high, so the start phase ended just before the comparator would
+have tripped. START is cleared by XING, the START timeout, LOOP or ARM low, and the timeout also sets
+LOOP. Which of the timeout and ARM cleared it, and why LOOP stayed low, was not traced, because ARM and the
+timeout node were not saved. The first start at ff_hot is therefore marginal whatever
 the limiter, and it is listed with main_bursts.
