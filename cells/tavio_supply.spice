@@ -66,7 +66,7 @@ xlslim ENI LIMON LIMG VDD VBAT VSS tavio_ls
 xnlimoff LIMON ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xplim LIMX LIMG VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Limiter, a current mirror of about 1:100
+* Limiter, a current mirror of 1:95 by width
 * A constant refill current brings the decap back within 250 us of a burst, where a
 * resistor that meets the same peak leaves it 0.27 V low at tt. The reference runs from
 * the switched node, so nothing flows in power-down.

@@ -36,8 +36,8 @@ its schematic, and the other blocks stay schematics with estimated wire loads.
 The extracted figures come from `.ci/run` on a fresh clone of commit 3765e90, in which every bench
 simulates the H-bridge, the start-up switches and the comparator from their extraction and the rest of the
 macro, the pulse generator included, from its schematic. The schematic figures come from
-`signoff sim signoff/tavio.toml burst --schematic` on the same commit, one run a corner. The packet, burst_low, pd
-and timer benches were not run on the schematic, and a blank cell was not run. signoff itself labels the
+`signoff sim signoff/tavio.toml burst --schematic` on the same commit, one run a corner. The packet,
+burst_low, pd and timer benches were not run on the schematic, and a blank cell was not run. signoff itself labels the
 extracted column "schematic", because most blocks still are.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Status |
