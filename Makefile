@@ -21,7 +21,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/cases.mk
 
-seq: build/seq/tavio_seq.spice
+seq: build/seq/tavio_seq.spice build/seq/tavio_seq_cosim.vvp
 
 # one burst at typical, its figures and plot
 burst: setup seq layout

@@ -13,5 +13,19 @@ vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0)
 
 .options klu
 .tran 10p 1.65u 0 25p
+
+* keep OVERRUN for the burst timer's row
+.control
+save v(overrun)
+.endc
+
 .include $ROOT/benches/burst_record.spice
+
+* check that the legal 1320 ns burst leaves OVERRUN low
+.control
+meas tran logic_high max v(ppm_en)
+meas tran overrun_max max v(overrun) from=61n
+let long_burst_overruns = overrun_max gt logic_high / 2
+echo "long_burst_overruns = $&long_burst_overruns"
+.endc
 .end

@@ -6,10 +6,10 @@ rbat battery vbat_pin {rbat}
 rlim vbat_pin vdec 330k
 cdec vdec 0 1.3n
 
-* start capacitors, 7.2 pF each
-cstart_high start_high 0 7.2p
+* start capacitors, 36 pF each
+cstart_high start_high 0 36p
 vsense charge_high start_high 0
-cstart_low charge_low 0 7.2p
+cstart_low charge_low 0 36p
 
 * coil pads, with 5 mA drawn through the coil terminals once connected
 cpad_p coilp 0 0.15p

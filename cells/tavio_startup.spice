@@ -19,63 +19,115 @@ xn2 Y mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xp2 Y mid VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends tavio_startup_buffer
 
-.subckt tavio_startup_driver A Y VDEC VSS
-xn1 mid A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp1 mid A VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn2 Y mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xp2 Y mid VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-.ends tavio_startup_driver
+* Inverter on VDEC, fingers of at most 8 um
+.subckt tavio_startup_stage A Y VDEC VSS wn=4 wp=8 nfn=1 nfp=1
+xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 nf={nfn} ad={0.145*wn} as={0.145*wn+0.29*wn/nfn} pd={wn+0.58} ps={wn+2*wn/nfn}
+xp Y A VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 nf={nfp} ad={0.145*wp} as={0.145*wp+0.29*wp/nfp} pd={wp+0.58} ps={wp+2*wp/nfp}
+.ends tavio_startup_stage
 
-.subckt tavio_startup_inverter A Y VDEC VSS
-xn1 mid A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid A VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 mid2 mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp2 mid2 mid VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn3 Y mid2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp3 Y mid2 VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-.ends tavio_startup_inverter
-
-.subckt tavio_startup COILP COILN START VDEC VDDI VSS
+.subckt tavio_startup COILP COILN START XING VCM SENSEP SENSEN VDEC VDDI VSS
 
 * Non-overlapping phases
-* Each phase waits for the other one's delayed copy, so the precharge switches are open before the
-* connect switches close and the other way round. The connect side gets the longer delay because
-* its 160 um gate opens later than the precharge gate closes.
+* The connect phase waits for the precharge gate's delayed copy. The precharge waits for the
+* connect gates themselves, read back below, so it never closes while a connect switch conducts.
 xstart_inv START VSS VSS VDDI VDDI start_b sky130_fd_sc_hd__inv_1
-xpre_nor START con_delayed VSS VSS VDDI VDDI pre sky130_fd_sc_hd__nor2_1
+xpre_nor START connected VSS VSS VDDI VDDI pre sky130_fd_sc_hd__nor2_1
 xcon_nor start_b pre_delayed VSS VSS VDDI VDDI con sky130_fd_sc_hd__nor2_1
 xpre_inv1 pre VSS VSS VDDI VDDI pre_b sky130_fd_sc_hd__inv_1
 xpre_inv2 pre_b VSS VSS VDDI VDDI pre_delayed sky130_fd_sc_hd__inv_1
 xcon_inv1 con VSS VSS VDDI VDDI con_b sky130_fd_sc_hd__inv_1
-xcon_delay con VSS VSS VDDI VDDI con_delayed sky130_fd_sc_hd__dlygate4sd3_1
 
 * Shift to VDEC
 * Both shifters default to precharge on and connect off when VDDI is 0 V.
 xshift_con con con_b con_hv_b con_hv VDEC VSS tavio_startup_shifter
 xshift_pre pre_b pre pre_hv pre_hv_b VDEC VSS tavio_startup_shifter
 
-* Drive switch gates
-* Every opening edge comes from the shifter node that is pulled down directly, so the switches
-* open quickly and close only after the slower latch edge.
-xbuf_con_n con_hv gate_con_n VDEC VSS tavio_startup_driver
-xinv_con_p con_hv gate_con_p VDEC VSS tavio_startup_inverter
+* Buffer XING
+* The comparator's output stays lightly loaded, so its edge stays sharp.
+xxing_buf XING VSS VSS VDDI VDDI crossed sky130_fd_sc_hd__buf_4
+
+* Kick latch
+* XING sets it, through its buffer, only while the NMOS connect gate is high. A delayed copy of the
+* connect command clears it once the command has reached the NMOS gate's pull-up, so the switches
+* never close again in the same burst when START ends and XING falls. The keeper holds only while
+* connect is commanded, so nothing fights the clear and no crowbar path can pin VDEC low while the
+* decap charges. The set node carries no driver load, because XING lasts only about 0.4 ns before
+* START's end gates the comparator off.
+xkick_set kick_b crossed kick_arm VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=3 ad=3.48 as=4.64 pd=24.87 ps=33.16
+xkick_arm kick_arm gate_con_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=3 ad=3.48 as=4.64 pd=24.87 ps=33.16
+xkick_keep kick_b kick keep VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_keep_on keep con_late2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_hold kick_b kick VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xkick_clear kick_b con_late2 VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick_inv kick_b kick VDEC VSS tavio_startup_stage wn=12 wp=24 nfn=2 nfp=3
+xkick_inv2 kick kick_late_b VDEC VSS tavio_startup_stage wn=24 wp=48 nfn=3 nfp=6
+
+* Buffer the connect command
+xcon_go_inv con_hv con_go_b VDEC VSS tavio_startup_stage wn=2 wp=4
+xcon_go con_go_b con_go VDEC VSS tavio_startup_stage wn=8 wp=16 nfn=1 nfp=2
+xcon_late1 con_go con_late1 VDEC VSS tavio_startup_stage wn=1 wp=2
+xcon_late2 con_late1 con_late2 VDEC VSS tavio_startup_stage wn=2 wp=4
+xcon_late3 con_late2 con_late_b VDEC VSS tavio_startup_stage wn=8 wp=16 nfn=1 nfp=2
+
+* Drive the PMOS connect gate
+xopen_p gate_con_p kick_late_b VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=115.96
+xidle_p gate_con_p con_go VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xclose_p gate_con_p con_go close_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=115.96
+xclose_kick close_mid kick_late_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=115.96
+
+* Drive the NMOS connect gate
+* It rises three stages after the PMOS gate starts down, and the follower holds it low until the
+* PMOS gate is low, so the PMOS switch closes first and C1 never pulls the coil down alone. On
+* opening it falls one stage ahead of the PMOS gate's rise, which the PMOS switch's larger drop
+* during the kick needs to keep the common mode level.
+xclose_n1 close_n con_late_b VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xclose_n2 gate_con_n kick close_n VDEC sky130_fd_pr__pfet_g5v0d10v5 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xopen_n gate_con_n kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfollow_n gate_con_n gate_con_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Read back connect gates on VDDI
+* released is high only while the NMOS gate is low and the PMOS gate is high.
+xread_gate_p gate_con_p read_p VDEC VSS tavio_startup_stage wn=1 wp=2
+xread_n1 released gate_con_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xread_n2 released read_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xread_p1 read_mid gate_con_n VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xread_p2 released read_p read_mid VDDI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xread_inv released VSS VSS VDDI VDDI connected sky130_fd_sc_hd__inv_1
+
+* Drive precharge gates
 xbuf_pre_n pre_hv gate_pre_n VDEC VSS tavio_startup_buffer
 xinv_pre_p_n gate_pre_p pre_hv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_pre_p_p gate_pre_p pre_hv VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start capacitors, 7.2 pF each
-xcap_high charge_high VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
-xcap_low charge_low VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* Phase lead into the comparator
+* Each comparator input follows its coil terminal through 50 fF and rests on VCM through 36 kOhm.
+* The lead makes up for the comparator and the kick latch, about 0.5 ns at the kick's 63 MHz, and
+* keeps the comparator's inputs at VCM when the kick pulls the coil toward VDEC/2.
+xlead_cap_p COILP SENSEP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xlead_cap_n COILN SENSEN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xlead_res_p SENSEP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=39
+xlead_res_n SENSEN VCM VSS sky130_fd_pr__res_high_po w=0.35 l=39
+
+* Start capacitors, 36 pF each
+xcap_high charge_high VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+xcap_low charge_low VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
 
 * Precharge and connect switches
 xswitches COILP COILN charge_high charge_low gate_pre_p gate_pre_n gate_con_p gate_con_n VDEC VSS
 + tavio_start_switches
 
 * Wiring
-cw_charge_high charge_high VSS 20f
-cw_charge_low charge_low VSS 20f
-cw_gate_con_p gate_con_p VSS 10f
-cw_gate_con_n gate_con_n VSS 10f
+cw_charge_high charge_high VSS 60f
+cw_charge_low charge_low VSS 60f
+cw_gate_con_p gate_con_p VSS 30f
+cw_gate_con_n gate_con_n VSS 30f
 cw_gate_pre_p gate_pre_p VSS 3f
 cw_gate_pre_n gate_pre_n VSS 3f
+cw_kick_b kick_b VSS 3f
+cw_kick kick VSS 5f
+cw_kick_late_b kick_late_b VSS 5f
+cw_crossed crossed VSS 10f
+cw_con_go con_go VSS 5f
+cw_sensep SENSEP VSS 3f
+cw_sensen SENSEN VSS 3f
 .ends tavio_startup

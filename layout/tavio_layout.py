@@ -261,13 +261,16 @@ def draw_hbridge(layout, cell):
 
 
 # Start-up precharge and connect switches
+DUMMY_FINGERS = 32
+
+
 def draw_start_switches(layout, cell):
     sheet = Sheet(layout, cell)
     halves = [
-        (sheet, True, 16, 4, "COILP", "charge_high", "gate_con_p", "gate_pre_p", "VDEC"),
-        (sheet.flipped(), False, 8, 2, "COILN", "charge_low", "gate_con_n", "gate_pre_n", "VSS"),
+        (sheet, True, 64, 2, "COILP", "charge_high", "gate_con_p", "gate_pre_p", "VDEC"),
+        (sheet.flipped(), False, 32, 1, "COILN", "charge_low", "gate_con_n", "gate_pre_n", "VSS"),
     ]
-    for side, pmos, fingers, pre_width, coil, charge, gate_con, gate_pre, rail in halves:
+    for side, pmos, fingers, pre_fingers, coil, charge, gate_con, gate_pre, rail in halves:
         length = fingers * 0.79 + SD
         con = Mos(side, -4.0 - length, 0.0, 10, fingers, 0.5, pmos, gate="top")
 
@@ -282,11 +285,12 @@ def draw_start_switches(layout, cell):
         side.label("met2", coil, sum(coil_bar) / 2, 5.0)
         side.label("met2", charge, sum(charge_bar) / 2, 5.0)
 
-        # Precharge switch beside the start capacitor's bar
-        pre = Mos(side, charge_bar[0] - 3.0 - (0.79 + SD), 0.0, pre_width, 1, 0.5, pmos, gate="top")
+        # Precharge switch beside the start capacitor's bar, 4 um fingers
+        pre_length = pre_fingers * 0.79 + SD
+        pre = Mos(side, charge_bar[0] - 3.0 - pre_length, 0.0, 4, pre_fingers, 0.5, pmos, gate="top")
         pre.strips_to_tap(0)
-        pre.strips_to_straps(1, [(pre_width / 2 - 0.25, pre_width / 2 + 0.25)], x2=charge_bar[1])
-        side.box("met2", charge_bar[0], pre_width / 2 - 0.25, charge_bar[1], bands[-1][1])
+        pre.strips_to_straps(1, [(1.75, 2.25)], x2=charge_bar[1])
+        side.box("met2", charge_bar[0], 1.75, charge_bar[1], bands[-1][1])
 
         # Gate rows and the body rail
         for device, name in ((con, gate_con), (pre, gate_pre)):
@@ -294,6 +298,19 @@ def draw_start_switches(layout, cell):
             side.label("met1", name, sum(device.gate_x) / 2, device.gate_y)
         side.box("met1", pre.x1, con.tap_y - 0.2, con.x2, con.tap_y + 0.2)
         side.label("met1", rail, con.x2 - 1.0, con.tap_y)
+
+        # Dummy on COILN to balance the PMOS switch's load on COILP, gate and source on VSS
+        if not pmos:
+            dummy = Mos(side, -4.0 - (DUMMY_FINGERS * 0.79 + SD), 13.5, 10, DUMMY_FINGERS, 0.5, False, gate="bottom")
+            dummy.strips_to_tap(0)
+            dummy_bands = straps_over(13.5, 23.5, 3, 0.5)
+            dummy.strips_to_straps(1, dummy_bands, x2=coil_bar[1])
+            side.box("met2", coil_bar[0], bands[0][0], coil_bar[1], dummy_bands[-1][1])
+            tie = dummy.x2 + 0.6
+            side.box("met1", dummy.gate_x[0], dummy.gate_y - 0.2, tie + 0.2, dummy.gate_y + 0.2)
+            side.box("met1", tie - 0.2, con.tap_y - 0.2, tie + 0.2, dummy.tap_y + 0.2)
+            side.box("met1", con.x2, con.tap_y - 0.2, tie + 0.2, con.tap_y + 0.2)
+            side.box("met1", dummy.x1, dummy.tap_y - 0.2, tie + 0.2, dummy.tap_y + 0.2)
 
 
 # Channel routing: met2 stubs up or down to met3 tracks

@@ -1,15 +1,27 @@
 """Bench wall times of a sign-off run"""
 
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+
+def started(run, deck):
+    """When ngspice began: the birth of run.log, else the deck's own time."""
+    log = run / "run.log"
+    if log.exists():
+        born = subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True).stdout.strip()
+        if born.isdigit() and int(born) > 0:
+            return float(born)
+    return deck.stat().st_mtime
 
 
 def runs(folder):
     """Each run folder under a sign-off folder, with its start and end times."""
     for deck in sorted(folder.rglob("run.sp")):
         run = deck.parent
-        start = deck.stat().st_mtime
+        # A queued run's deck is written long before it starts.
+        start = started(run, deck)
         end = max(path.stat().st_mtime for path in run.iterdir() if path.is_file())
         yield run, start, end
 
@@ -39,6 +51,13 @@ def main(argv=None):
         longest = max(end - start for start, end in times) / 60
         span = (max(end for _, end in times) - min(start for start, _ in times)) / 60
         print(f"{bench:40} {len(times):5d} {longest:9.1f} min {span:21.1f} min")
+
+    # print the runs' summed minutes, one ngspice thread a run, and the sign-off's wall time
+    every = [time for times in benches.values() for time in times]
+    summed = sum(end - start for start, end in every) / 60
+    wall = (max(end for _, end in every) - min(start for start, _ in every)) / 60
+    print(f"all runs: {len(every)}, {summed:.1f} CPU-minutes at one thread a run")
+    print(f"sign-off wall time, first start to last end: {wall:.1f} min")
     return 0
 
 

@@ -10,7 +10,8 @@ import numpy as np
 
 from .waveform import WaveformError, crossings, first_crossing, integrate, read_table
 
-COLUMNS = ("coilp", "coiln", "vdec", "idec", "ilim", "iloss", "vloss", "vddp", "ivdd", "ppm_en", "start", "gna", "gnb")
+COLUMNS = ("coilp", "coiln", "vdec", "idec", "ilim", "iloss", "vloss", "vddp", "ivdd", "ppm_en", "start", "gna", "gnb",
+           "connect")
 
 # The tank voltage is the differential voltage averaged over 0.33 ns, which removes the bond-wire and pad
 # resonance near 3 GHz that each H-bridge edge sets ringing.
@@ -47,6 +48,10 @@ class Burst:
     extra_pulses: int
     rail_below_v: float
     rail_above_v: float
+    t_open: float
+    kick_zero: float
+    kick_v: float
+    kick_cm_dip_v: float
 
     @property
     def sustained(self):
@@ -65,6 +70,14 @@ class Burst:
     @property
     def amp_end_pct(self):
         return 100 * self.end_v / self.peak_v
+
+    @property
+    def kick_share_pct(self):
+        return 100 * self.kick_v / self.peak_v
+
+    @property
+    def kick_open_ns(self):
+        return (self.t_open - self.kick_zero) * 1e9
 
     @property
     def inj_errors(self):
@@ -227,6 +240,38 @@ def rail_excursion(table, start, stop):
     return max(0.0, -float(terminals.min())), max(0.0, float(over_vdec.max()))
 
 
+def kick(table, t_start, t_fall, t_end):
+    """The kick's opening, the zero crossing that ends its half cycle, its first peak and its common-mode dip.
+
+    The connect switches open when the NMOS connect gate falls through half of VDEC. The first tank
+    peak after that is the kick's, and the common mode is averaged over 0.33 ns like the tank voltage.
+    """
+    time = table["time"]
+    diff = table["coilp"] - table["coiln"]
+    t_open = first_crossing(time, table["connect"] - table["vdec"] / 2, 0.0, False, after=t_start,
+                            what="the connect gate")
+    if t_open >= t_fall:
+        raise WaveformError("the connect switches stay closed until the enable's fall")
+
+    # zero crossing that ends the first half cycle
+    zeros = zero_crossings(time, diff, t_start, t_end)
+    if not len(zeros):
+        raise WaveformError("the kick's half cycle never ends")
+
+    # first tank peak after the opening
+    times, heights = envelope(time, diff, t_start, t_fall)
+    after = heights[times > t_open]
+    if not len(after):
+        raise WaveformError("no tank peak after the connect switches open")
+
+    # common mode against half of VDEC, START to the opening
+    grid, middle = tank_voltage(time, (table["coilp"] + table["coiln"]) / 2, t_start, t_open)
+    if not len(grid):
+        raise WaveformError("the connect switches open within 1.3 ns of START")
+    dip = float(np.max(np.interp(grid, time, table["vdec"]) / 2 - middle))
+    return t_open, float(zeros[0]), float(after[0]), dip
+
+
 def measure(table, vdd):
     """All figures of one burst from its table."""
     time = table["time"]
@@ -287,8 +332,10 @@ def measure(table, vdd):
     width_b = (ends_b - rises_b)[triggered_b]
     rail_below_v, rail_above_v = rail_excursion(table, t_start, t_end)
     v_decap = float(np.interp(t_start, time, table["vdec"]))
+    t_open, kick_zero, kick_v, kick_cm_dip_v = kick(table, t_start, t_fall, t_end)
     return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd,
-                 inj_a, inj_b, inj_open, width_a, width_b, extra, rail_below_v, rail_above_v)
+                 inj_a, inj_b, inj_open, width_a, width_b, extra, rail_below_v, rail_above_v,
+                 t_open, kick_zero, kick_v, kick_cm_dip_v)
 
 
 def report(burst):
@@ -310,6 +357,9 @@ def report(burst):
         ("rail_below_v", burst.rail_below_v, 4),
         ("rail_above_v", burst.rail_above_v, 4),
         ("rail_excursion_v", burst.rail_excursion_v, 4),
+        ("kick_share_pct", burst.kick_share_pct, 2),
+        ("kick_open_ns", burst.kick_open_ns, 4),
+        ("kick_cm_dip_v", burst.kick_cm_dip_v, 4),
         ("peak_diff_v", burst.peak_v, 4),
         ("e_coil_nj", burst.e_coil * 1e9, 5),
         ("e_decap_nj", burst.e_decap * 1e9, 5),

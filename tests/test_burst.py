@@ -253,3 +253,45 @@ def test_more_coil_loss_than_decap_energy_fails():
     table["idec"] = table["idec"] / 10
     with pytest.raises(WaveformError, match="more energy"):
         burst.measure(table, synthetic.VDD)
+
+
+def test_kick_share_takes_the_first_peak_after_the_opening(known):
+    measured, expected = known
+    assert measured.kick_share_pct == pytest.approx(expected["kick_share_pct"], abs=0.5)
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, -0.3e-9, 0.6e-9])
+def test_kick_opening_against_the_zero_crossing(delay):
+    table, expected = synthetic.burst(open_delay=delay)
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.kick_open_ns == pytest.approx(expected["kick_open_ns"], abs=0.02)
+    assert measured.kick_share_pct == pytest.approx(expected["kick_share_pct"], abs=0.5)
+
+
+@pytest.mark.parametrize("dip", [0.4, 0.8, 0.0])
+def test_kick_common_mode_dip_below_half_the_decap(dip):
+    table, expected = synthetic.burst(kick_dip=dip)
+    measured = burst.measure(table, synthetic.VDD)
+    assert measured.kick_cm_dip_v == pytest.approx(expected["kick_cm_dip_v"], abs=0.01)
+
+
+def test_kick_figures_are_reported(known):
+    lines = burst.report(known[0])
+    for name in ("kick_share_pct", "kick_open_ns", "kick_cm_dip_v"):
+        assert f"{name} = " in lines and f"{name} = failed" not in lines
+
+
+def test_connect_gate_that_never_opens_fails():
+    table, _ = synthetic.burst()
+    table["connect"] = np.where(table["time"] > synthetic.T_START, synthetic.V_DECAP, 0.0)
+    with pytest.raises(WaveformError, match="connect gate"):
+        burst.measure(table, synthetic.VDD)
+
+
+def test_missing_connect_gate_fails(tmp_path):
+    table, _ = synthetic.burst(stop=100e-9)
+    del table["connect"]
+    synthetic.write(table, tmp_path / "burst.txt")
+    with pytest.raises(WaveformError, match="no column connect"):
+        read_table(tmp_path / "burst.txt", burst.COLUMNS)
+    assert burst.main([str(tmp_path)]) == 1

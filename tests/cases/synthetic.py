@@ -22,6 +22,10 @@ ERROR_A = 0.2e-9
 ERROR_B = -0.1e-9
 WIDTH_A = 0.6e-9
 WIDTH_B = 0.5e-9
+KICK_BEFORE = 0.2
+KICK_AFTER = 0.3
+OPEN_DELAY = 0.3e-9
+KICK_DIP = 0.4
 
 
 def edge(time, at, rise=100e-12):
@@ -34,20 +38,28 @@ def pulse(time, at, width, rise=100e-12):
 
 
 def amplitude(time):
-    """A third of full swing for one cycle after START, then full swing drooping to 80% at the fall."""
+    """The kick's fifth of full swing, a third from its zero crossing for one cycle after START, then
+    full swing drooping to 80% at the fall."""
     grown = T_START + PERIOD
     held = A0 * (1 - 0.2 * (time - grown) / (T_FALL - grown))
-    a = np.where(time < grown, 0.3 * A0, held)
+    a = np.where(time < grown, KICK_AFTER * A0, held)
+    a = np.where(time < T_START + PERIOD / 4, KICK_BEFORE * A0, a)
     a = np.where(time < T_START, 0.0, a)
     end = A0 * 0.8
     return np.where(time > T_FALL, end * np.exp(-(time - T_FALL) / TAU), a)
 
 
-def burst(step=20e-12, stop=1.05e-6, extra_errors=(), swap_gates=False):
+def burst(step=20e-12, stop=1.05e-6, extra_errors=(), swap_gates=False, open_delay=OPEN_DELAY, kick_dip=KICK_DIP):
     """A burst table, and the figures it must give."""
     time = np.arange(0, stop, step)
     diff = amplitude(time) * np.cos(2 * np.pi * F * (time - T_START))
-    coilp, coiln = 1.8 + diff / 2, 1.8 - diff / 2
+    middle = 1.8 - kick_dip * pulse(time, T_START + 1.0e-9, 1.5e-9)
+    coilp, coiln = middle + diff / 2, middle - diff / 2
+
+    # connect gate on VDEC, falling after the kick's zero crossing by the opening delay
+    t_close = T_START + 0.5e-9
+    t_open = T_START + PERIOD / 4 + open_delay
+    connect = V_DECAP * pulse(time, t_close, t_open - t_close)
     ppm_en = VDD * pulse(time, T_ENABLE, T_FALL - T_ENABLE)
     start = VDD * pulse(time, T_START, 4.5e-9)
 
@@ -92,9 +104,13 @@ def burst(step=20e-12, stop=1.05e-6, extra_errors=(), swap_gates=False):
         "inj_err_b_ns": ERROR_B * 1e9,
         "t_end": t_end,
         "e_vdd": VDD * I_VDD * (T_FALL - T_START),
+        "kick_share_pct": 100 * KICK_AFTER,
+        "kick_open_ns": open_delay * 1e9,
+        "kick_cm_dip_v": V_DECAP / 2 - (1.8 - kick_dip),
     }
     table = {"time": time, "coilp": coilp, "coiln": coiln, "vdec": vdec, "idec": idec, "ilim": ilim,
-             "iloss": iloss, "vloss": vloss, "vddp": vddp, "ivdd": ivdd, "ppm_en": ppm_en, "start": start, "gna": gna, "gnb": gnb}
+             "iloss": iloss, "vloss": vloss, "vddp": vddp, "ivdd": ivdd, "ppm_en": ppm_en, "start": start, "gna": gna, "gnb": gnb,
+             "connect": connect}
     return table, expected
 
 
