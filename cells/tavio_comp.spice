@@ -10,7 +10,7 @@ xlatch_p P N VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.14
 xdefault P VDEC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tavio_comp_shifter
 
-.subckt tavio_comp INP INN EN OUT VDEC VDDI VSS
+.subckt tavio_comp INP INN EN OUT HIGH VDEC VDDI VSS
 
 * Enable copies
 xen_inv EN VSS VSS VDDI VDDI en_b sky130_fd_sc_hd__inv_1
@@ -35,14 +35,15 @@ xreset_mirror mirror en_hv VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0
 xreset_sense sense en_hv VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gain stage
-* The sink outweighs the PMOS at balance, which is the deliberate offset toward OUT low.
-xgain_p high sense VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgain_n high EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpark high en_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink outweighs the PMOS at balance, which is the deliberate offset toward OUT low. HIGH is
+* also a port, so the kick latch on VDEC can be set without waiting for the logic path to OUT.
+xgain_p HIGH sense VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgain_n HIGH EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpark HIGH en_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Shift down to VDDI
-xdown_n level high VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdown_p level high VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdown_n level HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdown_p level HIGH VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Blank the output at power-up
 * The mirror starts with both drains near VDEC, so the sense node dips for a few hundred

@@ -11,8 +11,8 @@ xsupply VBAT VDEC VDD VDDI VSS VCM COILP COILN PD DIV_EN READY_I READY EN tavio_
 
 * burst start
 xctrl PPM_EN ARM XING START LOOP BURST OVERRUN VDDI VSS tavio_ctrl
-xstartup COILP COILN START XING VCM SENSEP SENSEN VDEC VDDI VSS tavio_startup
-xcomp SENSEP SENSEN START XING VDEC VDDI VSS tavio_comp
+xstartup COILP COILN START CROSSING VCM SENSEP SENSEN VDEC VDDI VSS tavio_startup
+xcomp SENSEP SENSEN START XING CROSSING VDEC VDDI VSS tavio_comp
 
 * injection loop
 xpulsegen COILP COILN LOOP DCODE0 DCODE1 DCODE2 DCODE3 PA PB VDDI VSS tavio_pulsegen

@@ -15,7 +15,8 @@ xcon_high COILP gate_con_p charge_high VDEC sky130_fd_pr__pfet_g5v0d10v5 w=640 l
 xcon_low COILN gate_con_n charge_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
 
 * Dummy
-* It gives COILN about the load that the wider PMOS switch puts on COILP, and conducts never.
-xdummy COILN VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* It gives COILN about the load that the wider PMOS switch puts on COILP. Source and drain both sit on
+* COILN, so it adds no leakage to pull the coil's common mode down.
+xdummy COILN VSS COILN VSS sky130_fd_pr__nfet_g5v0d10v5 w=110 l=0.5 nf=11 ad=17.4 as=17.4 pd=123.5 ps=123.5
 
 .ends tavio_start_switches

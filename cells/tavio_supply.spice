@@ -134,6 +134,15 @@ xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 xrbiasp VCM COILP VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrbiasn VCM COILN VSS sky130_fd_pr__res_high_po w=0.35 l=540
 
+* Return the coil's leakage to VCM
+* The off NMOS of the H-bridge and the start-up switch leak about 14 nA out of the coil at ff_hot,
+* which the 2.8 MOhm of divider and bias turn into a 55 mV common-mode drop. A replica of a sixth of
+* their width, off in the same way, sets a 1:10 PMOS mirror that puts the same current back into VCM,
+* and it follows their corner and temperature.
+xleak_replica leak_sense VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xleak_diode leak_sense leak_sense VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleak_return VCM leak_sense VDEC VDEC sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19
+
 * Wiring
 cw_VDEC VDEC VSS 100f
 cw_VDDI VDDI VSS 200f
@@ -145,4 +154,5 @@ cw_EN EN VSS 10f
 cw_LIMG LIMG VSS 5f
 cw_DIVG DIVG VSS 5f
 cw_LIMB LIMB VSS 5f
+cw_leak_sense leak_sense VSS 5f
 .ends tavio_supply

@@ -323,3 +323,118 @@ Review of the revised plan
      - plan text wrong
      - The comparator compares COILN with COILP, as it has since S1.
      - low_vdec_startup
+
+Review of the third landing
+---------------------------
+
+The landed tree was run again at the three corners with the H-bridge, start-up switches and comparator
+extracted, and a small fixture of the coil and the start switches with ideal gate timing bounded what the
+kick can give. "Share" is a tank peak over the burst's peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - X1
+     - The kick was too weak to carry the start-up (first peak 23 / 18 / 21% of the burst's peak at
+       tt / ss_cold / ff_hot): the 160/80 um switches stiffened as C1 and C2 converged, they opened
+       1.3 to 2.3 ns after the crossing, and the NMOS out-pulled the PMOS.
+     - blocks startup, main_bursts, low_vdec_startup
+     - 36 pF start capacitors, 640/320 um connect switches, a VDEC kick latch set from the comparator
+       while the switches are on, the NMOS gate following the PMOS gate, and a phase lead into the
+       comparator (design notes).
+     - startup, low_vdec_startup and main_bursts at every corner; the burst and burst_low benches print
+       kick_share_pct, kick_open_ns and kick_cm_dip_v. KICK_X1_STATUS
+   * - X2
+     - The loop's pulse centres spread from 0.6 ns early at ff_hot to 2.6 ns late at ss_cold.
+     - blocks startup at ss_cold; efficiency
+     - Not fixed yet. With the kick carrying the start, the first loop pulses no longer decide it.
+     - listed as injection_timing
+   * - X3
+     - The rail excursion follows the late pulse centre at ss_cold, and A's NMOS-first release pumps the
+       common mode before every B pulse.
+     - blocks rail_excursion
+     - Not fixed yet.
+     - project row rail_excursion; listed as release_order and pulse_symmetry
+   * - X4
+     - The packet bench's kit-cell sequencer nearly tripled the circuit's equations and held CI at 61
+       to 74 minutes.
+     - CI time
+     - The packet bench runs the sequencer's RTL as one d_cosim instance under Icarus, with one segment a
+       clock edge, and the seq_gates bench keeps the kit-cell sequencer on the whole macro from PD
+       release past DIV_EN. At tt the co-simulated packet read every figure within 0.1% of the
+       transistor-level one in 6.6 instead of 65.1 minutes (design notes).
+     - project row div_en_count at every corner; .ci/run prints each bench's minutes, their sum and
+       the wall time. CI_X4_STATUS
+   * - X5
+     - The drawn pulse generator is not in the macro and its own pulse_errors row fails.
+     - blocks the extracted rows
+     - Not fixed yet.
+     - listed as macro_pulsegen_extraction and tavio_pulsegen:spec:pulse_errors
+   * - X6
+     - The crossings ran on an older commit and missed benches.
+     - coverage
+     - Not rerun yet.
+     - listed as crossings
+   * - X7
+     - An open-loop first pulse with the start capacitors attached pulled the common mode to 0.5 V.
+     - plan text wrong
+     - No open-loop pulse. The first injection is at the first tank peak after the kick opens, and
+       LOOP is set by the same crossing that opens the switches.
+     - startup; the burst bench prints open_pulses (0)
+
+Review of the revised start-up plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+   * - Y1
+     - From a drained decap a connect PMOS gated from VDEC nears cut-off, and the kick pins the common
+       mode at VDEC/2, not VCM.
+     - blocks low_vdec_startup
+     - With ideal timing the 640 um PMOS gated from VDEC lost only about 6% of the kick from a decap at
+       77% of the battery, so no bootstrap was built. The comparator's inputs rest on VCM through the
+       phase-lead network, so its input pair keeps its headroom when the kick pulls the coil to
+       VDEC/2.
+     - burst_low prints the kick figures at every corner; low_vdec_startup. KICK_Y1_STATUS
+   * - Y2
+     - The first tank peak after the opening gets no pulse at ss_cold, because LOOP arms through ctrl's
+       latch.
+     - blocks startup at ss_cold
+     - The crossing that sets the kick latch also sets LOOP in ctrl, and the first peak after the
+       opening was seen injected at tt and from the drained decap at ss_cold.
+     - startup at every corner
+   * - Y3
+     - A path that follows the comparator's output closes the switches again when START gates the
+       comparator off.
+     - blocks the kick fix
+     - The kick latch holds the opening until a delayed copy of the connect command clears it, which
+       happens only once START is low, and the precharge waits for both connect gates to read open.
+     - burst bench: kick_open_ns, and the connect gate never rises twice (the measurement takes its
+       first fall)
+   * - Y4
+     - C2's recharge costs about 0.45·C2·VDEC² a burst and puts eff_stretch at risk.
+     - eff_stretch
+     - 36 pF is the smallest capacitor that met the kick's floor at tt and ff_hot with ideal timing.
+     - eff_typ, eff_stretch, eff_corners. KICK_Y4_STATUS
+   * - Y5
+     - The wider PMOS switch loads COILP about twice as much as the NMOS loads COILN, which turns part of
+       the differential into common mode.
+     - blocks rail_excursion; carrier
+     - An NMOS dummy with source and drain on COILN balances the extracted loads (362 and 366 fF at tt)
+       and leaks nothing. A first dummy with its source on VSS leaked 4.4 nA at ff_hot, which with the
+       H-bridge's own leakage took the common-mode error to 72 mV; a replica-driven mirror now returns
+       the coil's leakage to VCM (design notes).
+     - rail_excursion; main_carrier; cm_before_pulse at every corner

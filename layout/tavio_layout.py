@@ -261,7 +261,7 @@ def draw_hbridge(layout, cell):
 
 
 # Start-up precharge and connect switches
-DUMMY_FINGERS = 32
+DUMMY_FINGERS = 11
 
 
 def draw_start_switches(layout, cell):
@@ -299,11 +299,12 @@ def draw_start_switches(layout, cell):
         side.box("met1", pre.x1, con.tap_y - 0.2, con.x2, con.tap_y + 0.2)
         side.label("met1", rail, con.x2 - 1.0, con.tap_y)
 
-        # Dummy on COILN to balance the PMOS switch's load on COILP, gate and source on VSS
+        # Dummy on COILN to balance the PMOS switch's load on COILP
+        # Source and drain both sit on COILN, so it adds load but no leakage, and its gate is on VSS.
         if not pmos:
             dummy = Mos(side, -4.0 - (DUMMY_FINGERS * 0.79 + SD), 13.5, 10, DUMMY_FINGERS, 0.5, False, gate="bottom")
-            dummy.strips_to_tap(0)
             dummy_bands = straps_over(13.5, 23.5, 3, 0.5)
+            dummy.strips_to_straps(0, dummy_bands, x2=coil_bar[1])
             dummy.strips_to_straps(1, dummy_bands, x2=coil_bar[1])
             side.box("met2", coil_bar[0], bands[0][0], coil_bar[1], dummy_bands[-1][1])
             tie = dummy.x2 + 0.6
@@ -612,6 +613,8 @@ def draw_comp(layout, cell):
     for net in ("INP", "INN", "EN", "OUT", "VDDI"):
         low, high = channel.span[net]
         sheet.label("met3", net, (low + high) / 2, channel.y[net])
+    low, high = channel.span["high"]
+    sheet.label("met3", "HIGH", (low + high) / 2, channel.y["high"])
 
 
 # Pulse generator: thin devices under met3 channels

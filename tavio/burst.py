@@ -52,6 +52,7 @@ class Burst:
     kick_zero: float
     kick_v: float
     kick_cm_dip_v: float
+    kick_connections: int
 
     @property
     def sustained(self):
@@ -269,7 +270,11 @@ def kick(table, t_start, t_fall, t_end):
     if not len(grid):
         raise WaveformError("the connect switches open within 1.3 ns of START")
     dip = float(np.max(np.interp(grid, time, table["vdec"]) / 2 - middle))
-    return t_open, float(zeros[0]), float(after[0]), dip
+
+    # times the switches were connected in the burst, which must be once
+    closings = crossings(time, table["connect"] - table["vdec"] / 2, 0.0, True)
+    connections = int(np.count_nonzero((closings > t_start - 1e-9) & (closings < t_end)))
+    return t_open, float(zeros[0]), float(after[0]), dip, connections
 
 
 def measure(table, vdd):
@@ -332,10 +337,10 @@ def measure(table, vdd):
     width_b = (ends_b - rises_b)[triggered_b]
     rail_below_v, rail_above_v = rail_excursion(table, t_start, t_end)
     v_decap = float(np.interp(t_start, time, table["vdec"]))
-    t_open, kick_zero, kick_v, kick_cm_dip_v = kick(table, t_start, t_fall, t_end)
+    t_open, kick_zero, kick_v, kick_cm_dip_v, kick_connections = kick(table, t_start, t_fall, t_end)
     return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd,
                  inj_a, inj_b, inj_open, width_a, width_b, extra, rail_below_v, rail_above_v,
-                 t_open, kick_zero, kick_v, kick_cm_dip_v)
+                 t_open, kick_zero, kick_v, kick_cm_dip_v, kick_connections)
 
 
 def report(burst):
@@ -360,6 +365,7 @@ def report(burst):
         ("kick_share_pct", burst.kick_share_pct, 2),
         ("kick_open_ns", burst.kick_open_ns, 4),
         ("kick_cm_dip_v", burst.kick_cm_dip_v, 4),
+        ("kick_connections", burst.kick_connections, 0),
         ("peak_diff_v", burst.peak_v, 4),
         ("e_coil_nj", burst.e_coil * 1e9, 5),
         ("e_decap_nj", burst.e_decap * 1e9, 5),

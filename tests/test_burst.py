@@ -277,8 +277,19 @@ def test_kick_common_mode_dip_below_half_the_decap(dip):
 
 def test_kick_figures_are_reported(known):
     lines = burst.report(known[0])
-    for name in ("kick_share_pct", "kick_open_ns", "kick_cm_dip_v"):
+    for name in ("kick_share_pct", "kick_open_ns", "kick_cm_dip_v", "kick_connections"):
         assert f"{name} = " in lines and f"{name} = failed" not in lines
+
+
+def test_kick_connects_once(known):
+    assert known[0].kick_connections == 1
+
+
+def test_second_connection_is_counted():
+    table, _ = synthetic.burst()
+    again = synthetic.pulse(table["time"], synthetic.T_START + 20e-9, 1e-9)
+    table["connect"] = table["connect"] + synthetic.V_DECAP * again
+    assert burst.measure(table, synthetic.VDD).kick_connections == 2
 
 
 def test_connect_gate_that_never_opens_fails():

@@ -451,3 +451,136 @@ have tripped. START is cleared by XING, the START timeout, LOOP or ARM low, and 
 LOOP. Which of the timeout and ARM cleared it, and why LOOP stayed low, was not traced, because ARM and the
 timeout node were not saved. The first start at ff_hot is therefore marginal whatever
 the limiter, and it is listed with main_bursts.
+
+## The kick was too weak to carry the start-up
+
+The first cut's 7.2 pF start capacitors and 160/80 µm connect switches brought the tank to only about a
+fifth of the burst's peak, so the start-up rested on injections that came late at ss_cold. With ideal
+gate timing, 36 pF capacitors and 640/320 µm switches gated from VDEC take the kick's first peak to 0.90
+to 0.95 VDEC from a full decap and 0.87 to 0.89 VDEC from a decap at 77% of the battery, at every corner
+(fixture sw/u20_f*). The drained decap costs only about 6%, so the PMOS gate is driven from VDEC and
+carries no bootstrap. 28.8 pF did not reach the floor at ss_cold. C2's recharge lowers the efficiency at
+tt from 64.4% to 63.2%.
+
+## The NMOS connect switch closed first and pulled the coil to ground
+
+In the first drive of the 640/320 µm switches the NMOS gate ran one stage ahead of the PMOS gate on
+both edges. On closing, C1 pulled both terminals down to 0.01 and 0.15 V (a common-mode dip of 1.55 V),
+and on opening the PMOS let go 0.3 ns after the NMOS, so COILN went 0.42 V above VDEC (run s1_tt,
+schematic). The PMOS gate is now driven first, and the NMOS gate follows it.
+
+## Either connect switch opening alone moves the common mode
+
+With the NMOS gate following the PMOS gate through one inverter, the NMOS let go 0.15 to 0.3 ns late,
+the common mode fell 0.54 V at the opening and COILP went 0.17 V below VSS (run s2_tt). With the NMOS
+gate pulled down one stage ahead, the NMOS let go 0.1 ns first and the common mode rose 0.8 V, so the
+pulse generator fired B 1.3 ns before the first peak (run s7_tt). The NMOS gate now has a small direct
+pull-down from the kick latch (16 µm) and a follower on the PMOS gate that times most of its edge. The
+common mode then stays within 0.15 V of VDEC/2 until the opening (run s8_tt, schematic).
+
+## COILP carried twice the load of COILN
+
+The 640 µm PMOS switch put 362 fF on COILP against 182 fF for the 320 µm NMOS on COILN (extracted, switches
+off, coil at VBAT/2, run nodecap). A 320 µm NMOS dummy with gate and source on VSS brings COILN to 359 fF
+at tt, 365 against 369 fF at ss_cold and 354 against 355 fF at ff_hot (runs nodecap3*).
+
+## The kick latch held VDEC at 1.15 V
+
+The first kick latch had an NMOS keeper on its set node that fought the clearing PMOS. The ready state's
+operating point found the latch half set, with the crowbar drawing the limiter's whole current and VDEC
+at 1.15 V, so no burst started (run s3_tt). The keeper is now enabled only while connect is commanded.
+
+## XING was too short to set a loaded kick latch
+
+XING lasts only about 0.4 ns before the end of START gates the comparator off. With the latch's set node
+also driving the 96 µm gate drivers (about 0.3 pF), it fell only to 2.9 V in that time and recovered, so
+the switches opened when START fell, 1.86 ns after the crossing (run s6_tt). The set node now drives
+only the latch's own inverter.
+
+## The comparator tripped late from a drained decap
+
+With the kick pinning the coil common mode at VDEC/2 (1.16 V from a decap at 77% of 3.0 V at ss_cold),
+the comparator's NMOS input pair had no headroom and tripped 2.9 ns after the crossing, against 0.5 to
+0.8 ns from a full decap (fixture sw/c_f0.77). With its inputs biased at 1.8 V it took 0.71 ns, at 1.5 V
+1.21 ns, at 1.2 V 4.7 ns. Each comparator input now follows its coil terminal through 50 fF and rests on
+VCM through 36 kΩ, which also leads the crossing by about 0.5 ns at the kick's 63 MHz.
+
+## From the drained decap the NMOS connect gate closed late
+
+At ss_cold with VDEC at 2.31 V the NMOS gate waited for the PMOS gate to fall below VDEC - |Vtp| and
+then rose in 1.3 ns. The PMOS switch alone lifted the coil to 2.3 V first and the kick reached 66% of
+the burst's peak (run s7l_ss). The NMOS gate's pull-up is now released by a delayed copy of the connect
+command instead of the PMOS gate's level.
+
+## A runt injection pulse at the enable's fall left a bridge PMOS half on
+
+In run s7_tt PPM_EN fell while B's pulse generator output was high. The cut pulse pulled GPB to 1.4 V
+and the restore window never opened, so GPB sat between 1.4 and 2.6 V for over 10 ns and COILP rose
+0.96 V above VDEC in the ring-down. It depends only on where the enable's fall lands in the carrier
+cycle, and run s8_tt, with a slightly different phase, read 0.10 V. It lies in the pulse generator and
+driver, and is listed with rail_excursion.
+
+## The packet bench with its sequencer co-simulated
+
+The packet bench runs tavio_rstsync and tavio_seq as one d_cosim instance of their RTL under Icarus,
+through the wrapper benches/tavio_seq_cosim.sv, which `make seq` compiles. The analog core is the one
+that cells/tavio.spice instantiates, on transistors. Each clock edge is one 2 ns segment, and the deck
+sets `xtrtol=7`, because XSPICE otherwise forces trtol to 1 and takes about five times the time points.
+The bridges take their loads, output resistance and clock-to-output delay from the kit's Liberty
+(tt_025C_1v80) for the cells that the synthesised sequencer puts on each pin, and the fixture names each.
+VDDI is sampled as an input, and while it is low the wrapper holds the sequencer in reset and drives its
+outputs low, as kit cells without a supply would.
+
+Both benches were run at tt on the analog circuit of 599aadc, the kit-cell sequencer with the deck of
+that commit (run ppm_tt in its clean checkout) and the co-simulated one in a work tree whose cells were
+checked equal to it (run probe).
+
+| Figure | Kit-cell sequencer | Co-simulated |
+|---|---|---|
+| wake_ms | 0.681 | 0.68158 |
+| ready_ms | 1.9052 | 1.9052 |
+| ibat_peak_ua | 7.4325 | 7.4313 |
+| ibat_avg_ua | 0.46351 | 0.46351 |
+| cm_err_mv | 8.9565 | 8.9552 |
+| burst_yield_pct | 100 | 100 |
+| startup_1_cycles, startup_2_cycles | 1.8858, 1.8893 | 1.8854, 1.8891 |
+| wall time | 65.1 min | 6.6 min |
+
+The wake figure moves by 0.58 µs, less than one time step of the run. At ss_cold and ff_hot the
+co-simulated bench on the same circuit took 6.1 and 7.7 minutes and read every figure within 0.1% of
+the kit-cell figures of the fresh-clone `.ci/run` of 3765e90, except the second start-up at ss_cold
+(4.24 against 3.77 cycles), a start that moved by as much with the clock's drawing alone. The gate
+netlist still meets the analog in the seq_gates bench, which runs the whole macro with the kit-cell
+sequencer from PD release to 1 µs past DIV_EN: DIV_EN rose 107.40 µs after PD release at every corner
+(the project row div_en_count holds 105 to 110.5 µs), in 2.3 to 2.8 minutes a run.
+
+## The timer bench spent half its time on the legal burst
+
+The timer bench ran a 1320 ns enable, re-armed, and then held an enable high, about 3.8 µs of a running
+tank at a 50 ps cap. The legal burst's check now sits in the burst_low bench, whose enable is the same
+1320 ns, and the timer bench starts at the stuck enable and stops where OVERRUN has cut LOOP. On the
+circuit of 599aadc at tt it read 1.96993 µs against 1.96977 µs for the previous deck (0.008%) in 6.3
+instead of 10.7 minutes (runs timer3_tt and timer_new_tt). A 100 ps cap read 1.97016 µs and took as long
+as 50 ps, so the cap stays.
+
+## A coarser power-down step moved single supply points
+
+The pd bench at a 100 ns step cap instead of 10 ns halved its time points at tt, 70 C. Its worst point
+moved by 0.23%, but one supply point moved by 2.0% (7.1743 to 7.3175 nA, runs pd_tt and pd2, with the
+start-up changes between them), and averages over other 20 µs windows of the same run move by up to 3%
+because of the clock's slow effect on VDDI. The step stays at 10 ns.
+
+## Off-state leakage pulled the coil's common mode down at ff_hot
+
+With the 640/320 µm switches and their dummy, the packet bench at ff_hot read a common-mode error of
+72 mV before each enable (limit 50 mV), and wake_ms had no value because the common mode never came
+within 50 mV of half the battery (run r1/ppm, co-simulated sequencer). An operating point of the ready
+state read the same 71 mV. The off NMOS devices on the coil leak at ff, 70 C: 4.7 nA for each 340 µm
+H-bridge NMOS, 4.4 nA for the 320 µm connect switch and 4.4 nA for the first dummy, whose source was on
+VSS, against 63 pA for the 640 µm PMOS switch (fixture leak, VDS 2.1 V). The divider's 2.6 MΩ and the
+bias resistors turn that into about 3.5 mV/nA, and the H-bridge alone had given the first cut its 43 mV.
+The dummy now has its source and drain both on COILN and 11 fingers, which balances the extracted
+coil loads at 362 and 366 fF and leaks 10 pA (ready-state operating point at ff_hot: 55 mV). A replica
+NMOS of 60 µm, off like the others, now sets a 1:10 PMOS mirror that returns the leakage into VCM. The
+operating point then reads +3.7, -1.4 and -1.3 mV at ff_hot, tt and ss_cold, and the packet bench
+3.96 mV at ff_hot with a wake-up of 0.418 ms and 7.32 mV at tt (run r2/ppm).
