@@ -170,11 +170,11 @@ figures in the failing case are from the schematic.
        injection, and 34 to 51% of the 2-cycle budget passes before the first pulse. Start-up reads
        1.87 cycles at tt and 3.58 at ss_cold.
      - blocks startup, main_bursts
-     - Not fixed yet. An open-loop pulse of diagonal A from the connect edge was built and withdrawn: at
-       small swings its NMOS half empties COILN faster than its PMOS half charges COILP, the coil common
-       mode fell to about 0.5 V, and the comparator tripped late or not at all (design notes). A
-       PMOS-only open-loop pulse, which needs a new driver input, is the next attempt.
-     - startup at every corner; the burst bench prints open_pulses and inj_open_ns
+     - Superseded by X1 and X7. An open-loop pulse of diagonal A from the connect edge was built and
+       withdrawn, because it pulled the coil common mode to about 0.5 V (design notes). The kick now
+       brings the tank to 71 to 95% of the burst's peak by itself, and the first injection is at the
+       first tank peak after the switches open.
+     - startup at every corner; the burst bench prints open_pulses and kick_share_pct
    * - V2
      - The pulse end and the NMOS hold are chains of L 0.5 inverters. At ss_cold the pulses last 1.4 to
        1.5 ns, the first ones fire late, and the coil terminals go 0.49 V below VSS and 0.82 V above VDEC,
@@ -349,7 +349,7 @@ kick can give. "Share" is a tank peak over the burst's peak.
        while the switches are on, the NMOS gate following the PMOS gate, and a phase lead into the
        comparator (design notes).
      - startup, low_vdec_startup and main_bursts at every corner; the burst and burst_low benches print
-       kick_share_pct, kick_open_ns and kick_cm_dip_v. KICK_X1_STATUS
+       kick_share_pct, kick_open_ns and kick_cm_dip_v. Fresh-clone .ci/run of 3a9f66f: startup 0.763 / 1.391 / 0.742 cycles and low_vdec_startup 0.813 / 1.949 / 0.785 cycles, met. The kick share misses 75% at ss_cold (73.5%, drained 71.3%), listed as kick_share
    * - X2
      - The loop's pulse centres spread from 0.6 ns early at ff_hot to 2.6 ns late at ss_cold.
      - blocks startup at ss_cold; efficiency
@@ -370,7 +370,7 @@ kick can give. "Share" is a tank peak over the burst's peak.
        release past DIV_EN. At tt the co-simulated packet read every figure within 0.1% of the
        transistor-level one in 6.6 instead of 65.1 minutes (design notes).
      - project row div_en_count at every corner; .ci/run prints each bench's minutes, their sum and
-       the wall time. CI_X4_STATUS
+       the wall time. Fresh-clone .ci/run of 3a9f66f: 41.8 minutes wall, 228.8 CPU-minutes against 200, listed as ci_time
    * - X5
      - The drawn pulse generator is not in the macro and its own pulse_errors row fails.
      - blocks the extracted rows
@@ -408,7 +408,7 @@ Review of the revised start-up plan
        77% of the battery, so no bootstrap was built. The comparator's inputs rest on VCM through the
        phase-lead network, so its input pair keeps its headroom when the kick pulls the coil to
        VDEC/2.
-     - burst_low prints the kick figures at every corner; low_vdec_startup. KICK_Y1_STATUS
+     - burst_low prints the kick figures at every corner; low_vdec_startup. The opening from the drained decap at ss_cold is 1.00 ns late (listed as kick_opening), and start-up there takes 1.949 cycles
    * - Y2
      - The first tank peak after the opening gets no pulse at ss_cold, because LOOP arms through ctrl's
        latch.
@@ -422,13 +422,12 @@ Review of the revised start-up plan
      - blocks the kick fix
      - The kick latch holds the opening until a delayed copy of the connect command clears it, which
        happens only once START is low, and the precharge waits for both connect gates to read open.
-     - burst bench: kick_open_ns, and the connect gate never rises twice (the measurement takes its
-       first fall)
+     - burst bench: kick_open_ns and kick_connections, printed at every corner
    * - Y4
      - C2's recharge costs about 0.45·C2·VDEC² a burst and puts eff_stretch at risk.
      - eff_stretch
      - 36 pF is the smallest capacitor that met the kick's floor at tt and ff_hot with ideal timing.
-     - eff_typ, eff_stretch, eff_corners. KICK_Y4_STATUS
+     - eff_typ, eff_stretch, eff_corners. eff_typ 64.65% at tt in the fresh-clone .ci/run of 3a9f66f
    * - Y5
      - The wider PMOS switch loads COILP about twice as much as the NMOS loads COILN, which turns part of
        the differential into common mode.

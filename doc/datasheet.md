@@ -32,7 +32,7 @@ burst.
 | WAKE | PD low with VDD present | the decap charges, the sequencer counts, the divider closes 100 µs in |
 | READY | the count is done | READY and ARM high, start capacitors precharged, coil held at VCM by its bias resistors |
 | START | PPM_EN rises while ARM is high | a 1.2 ns one-shot sets START, the precharge opens and C1 (0 V) and C2 (VDEC) kick the tank |
-| INJECT | COILN crosses COILP, or START times out | START ends and sets LOOP, the precharge closes again, and the H-bridge injects near each tank peak |
+| INJECT | COILN crosses COILP, or START times out | a latch on VDEC opens the start switches at the crossing, START ends and sets LOOP, the precharge closes again once both switches read open, and the H-bridge injects near each tank peak |
 | GATE | PPM_EN falls | LOOP clears at once and the tank rings down; the sequencer re-arms the macro 4 clocks after PPM_EN is low |
 
 A burst longer than the burst timer (at least 1.4 µs at every corner) is cut, and OVERRUN makes the
@@ -43,7 +43,7 @@ and the common mode needs the rest of the 250 µs to follow the battery pin back
 
 ## Performance
 
-The figures below come from `.ci/run` on a fresh clone of commit 3765e90, in which the H-bridge, the
+The figures below come from `.ci/run` on a fresh clone of commit 3a9f66f, in which the H-bridge, the
 start-up switches and the comparator are simulated from their extraction and the rest of the macro, the
 pulse generator included, from its schematic. Corners are tt (VBAT 3.6 V behind 30 kΩ, VDD 1.8 V, 27 C),
 ss_cold (ss, res and cap high, VBAT 3.0 V behind 50 kΩ, VDD 1.62 V, 0 C) and ff_hot (ff, res and cap low,
@@ -51,29 +51,25 @@ VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
 
 | Parameter | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Carrier frequency | 110.0 MHz | 105.2 MHz | 111.8 MHz | 107.5 to 116.5 MHz at tt |
-| Peak differential swing | 3.28 V | 3.45 V | 3.93 V | |
-| Enable to 80% of peak | 1.90 cycles | 3.68 cycles | 2.22 cycles | 2 cycles |
-| Injection efficiency | 64.4% | 56.6% | 61.2% | 55% at tt, 45% everywhere |
-| Amplitude at the end of 800 ns | 87.4% | 76.5% | 85.6% | 60% |
-| Coil terminal beyond VSS or VDEC | 0.28 V | 0.81 V | 0.25 V | 0.3 V |
-| Extra injection pulses | 0 | 0 | 1 | 0 |
-| Injection start against the tank peak, A and B (median) | -0.46, -0.57 ns | +0.33, +0.21 ns | -0.89, -0.92 ns | ±0.35 ns budget |
-| Decap energy per 800 ns burst | 2.15 nJ | 2.60 nJ | 2.98 nJ | |
-| VDD energy per burst | 0.87 nJ | 0.56 nJ | 1.42 nJ | 1 nJ budget |
-| Wake-up from an empty decap | 0.68 ms | 1.20 ms | 0.49 ms | 2 ms |
+| Carrier frequency | 108.9 MHz | 104.0 MHz | 110.8 MHz | 107.5 to 116.5 MHz at tt |
+| Enable to 80% of peak | 0.76 cycles | 1.39 cycles | 0.74 cycles | 2 cycles |
+| Enable to 80% of peak, decap at 77% of the battery | 0.81 cycles | 1.95 cycles | 0.78 cycles | 2 cycles |
+| Kick's first peak over the burst's peak | 95.4% | 73.5% | 91.8% | 75% floor |
+| Injection efficiency | 64.7% | 56.5% | 61.2% | 55% at tt, 45% everywhere |
+| Amplitude at the end of 800 ns | 86.3% | 74.3% | 85.6% | 60% |
+| Coil terminal beyond VSS or VDEC | 0.06 V | 0.64 V | 0.12 V | 0.3 V |
+| Extra injection pulses | 0 | 0 | 0 | 0 |
+| Wake-up from an empty decap | 0.70 ms | 1.22 ms | 0.42 ms | 2 ms |
 | Peak battery current while refilling | 7.4 µA | 4.0 µA | 14.0 µA | 15 µA |
-| Battery current once settled | 0.46 µA | 0.35 µA | 0.63 µA | 1 µA |
-| Coil common-mode error before an enable | 9.0 mV | 15.5 mV | 43.2 mV | 50 mV |
-| Enables of the packet giving a full burst | 2 of 2 | 0 of 2 | 0 of 2 | every enable |
-| Power-down current at 70 C, worst supplies | 7.2 nA | 6.8 nA | 8.6 nA | 100 nA |
-| Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.60 µs | 1.4 to 2.6 µs |
+| Battery current once settled | 0.46 µA | 0.35 µA | 0.65 µA | 1 µA |
+| Coil common-mode error before an enable | 7.3 mV | 13.0 mV | 4.0 mV | 50 mV |
+| Enables of the packet giving a full burst | 2 of 2 | 2 of 2 | 2 of 2 | every enable |
+| Power-down current at 70 C, worst supplies | 7.2 nA | 6.9 nA | 8.4 nA | 100 nA |
+| Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.59 µs | 1.4 to 2.6 µs |
 
-Start-up misses its limit at ss_cold and ff_hot, because the injection instant does not yet follow the
-tank over process and temperature and the kick's own half cycle gets no injection. The coil terminals go
-past the rails at ss_cold for the same reason. The extra pulse at ff_hot appeared when the pulse
-generator lost its estimated wire loads, and in its own testbench the same stage trips again about 0.4 ns
-after a trip once its output node is light. All three are on the pending list.
+The coil terminals go past VSS at ss_cold once the injection loop runs, because its pulses last 1.4 to
+1.5 ns there and come late, and the kick's first peak stays under its 75% floor at ss_cold. Both are on
+the pending list. The burst plot was not retaken for this commit.
 
 The plot below shows the tt burst: the whole burst, its first 50 ns with the NMOS gate pulses of the two
 diagonals, and the decap droop. It is written by `python3 -m tavio.plot` from the burst bench's tt run in that same .ci/run.

@@ -584,3 +584,43 @@ coil loads at 362 and 366 fF and leaks 10 pA (ready-state operating point at ff_
 NMOS of 60 µm, off like the others, now sets a 1:10 PMOS mirror that returns the leakage into VCM. The
 operating point then reads +3.7, -1.4 and -1.3 mV at ff_hot, tt and ss_cold, and the packet bench
 3.96 mV at ff_hot with a wake-up of 0.418 ms and 7.32 mV at tt (run r2/ppm).
+
+## The opening waited for the comparator's logic path
+
+From the drained decap at ss_cold the first kick latch opened the switches 2.54 ns after the
+crossing (0.90 ns at tt, full decap). A fixture of the burst_low deck cut at 82 ns, with the extracted
+comparator, H-bridge and switches, placed each edge (run fx/base_ss): the comparator's gain-stage node
+rose 0.56 ns after the crossing, XING 0.71 ns later, the latch was set 0.43 ns after that through a buf_4
+and an NMOS gated at VDDI, and the latch and drivers took 0.86 ns more. The gain-stage node is now a
+port of the comparator (CROSSING in the core) and sets the latch through a 12 µm thick-oxide NMOS, which
+moved the opening to 1.79 ns at drained ss_cold and 0.36 ns at tt (runs fx/a1_*). The NMOS gate's
+pull-up is now released one stage after the connect command instead of three, which shortened the time
+that the PMOS switch is closed alone from 0.87 to 0.43 ns (runs fx/a2_*). Releasing it from the PMOS
+gate's pull-down instead closed the NMOS switch first and dipped the common mode 1.37 V at tt (run
+fx/a11_tt), and wider gate drivers opened the NMOS switch 0.17 ns before the PMOS (run fx/a10_ss), so
+neither was kept.
+
+## The 36 kΩ lead gave the least lead where the chain is slowest
+
+A high-pass lead has its largest time constant at ss_cold, where res and cap are both high and the
+chain is slowest. A shorter one leads more at drained ss_cold and barely moves tt, where the comparator
+trips about 0.45 ns before the crossing whatever the resistor. 18, 12 and 8.3 kΩ opened the switches
+1.34, 1.10 and 0.99 ns after the crossing at drained ss_cold and 0.08, 0.03 and -0.23 ns after it at tt
+(runs fx/a3, fx/a7, fx/a12), so 8.3 kΩ was kept.
+
+## The drained start at ss_cold still took 2.008 cycles
+
+With the kick opening 1.0 ns late at 71% of the burst's peak, burst_low at ss_cold read 2.0075 cycles
+(run k3l_ss). PPM_EN to the PMOS connect gate took 3.13 ns, 0.80 ns of it in the connect shifter's
+output rising through its 0.75 µm latch PMOS and 0.69 ns in the inverter after it (run fx/b0_ss). The
+connect buffer now takes the shifter's pulled-down side, and the PMOS connect gate falls 2.53 ns after
+PPM_EN (1.69 ns at tt, 1.37 ns at ff_hot), 0.47 to 0.78 ns after the precharge gates open (runs fx/b1_*).
+burst_low at ss_cold then read 1.949 cycles (run f_low_ss). What is left of the late opening there is
+the latch and the thick-oxide drivers at VDEC 2.31 V, about 1.0 ns, and it is listed as kick_opening.
+
+## The rail excursion at ss_cold is the loop's
+
+The burst bench at ss_cold takes a coil terminal 0.3 to 0.61 V below VSS on every carrier cycle from
+80 to 864 ns, both when the kick opened 1.67 ns late (run x2_ss) and when it opened 0.22 ns late (run
+k2_ss). It follows the injection pulses, which last 1.4 to 1.5 ns at ss_cold, and stays listed with
+rail_excursion.
