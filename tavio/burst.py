@@ -241,7 +241,7 @@ def rail_excursion(table, start, stop):
     return max(0.0, -float(terminals.min())), max(0.0, float(over_vdec.max()))
 
 
-def kick(table, t_start, t_fall, t_end):
+def kick(table, turns, t_start, t_fall, t_end):
     """The kick's opening, the zero crossing that ends its half cycle, its first peak and its common-mode dip.
 
     The connect switches open when the NMOS connect gate falls through half of VDEC. The first tank
@@ -249,14 +249,13 @@ def kick(table, t_start, t_fall, t_end):
     """
     time = table["time"]
     diff = table["coilp"] - table["coiln"]
-    t_open = first_crossing(time, table["connect"] - table["vdec"] / 2, 0.0, False, after=t_start,
-                            what="the connect gate")
+    gate = table["connect"] - table["vdec"] / 2
+    t_open = first_crossing(time, gate, 0.0, False, after=t_start, what="the connect gate")
     if t_open >= t_fall:
         raise WaveformError("the connect switches stay closed until the enable's fall")
 
     # zero crossing that ends the first half cycle
-    zeros = zero_crossings(time, diff, t_start, t_end)
-    if not len(zeros):
+    if not len(turns):
         raise WaveformError("the kick's half cycle never ends")
 
     # first tank peak after the opening
@@ -272,9 +271,9 @@ def kick(table, t_start, t_fall, t_end):
     dip = float(np.max(np.interp(grid, time, table["vdec"]) / 2 - middle))
 
     # times the switches were connected in the burst, which must be once
-    closings = crossings(time, table["connect"] - table["vdec"] / 2, 0.0, True)
+    closings = crossings(time, gate, 0.0, True)
     connections = int(np.count_nonzero((closings > t_start - 1e-9) & (closings < t_end)))
-    return t_open, float(zeros[0]), float(after[0]), dip, connections
+    return t_open, float(turns[0]), float(after[0]), dip, connections
 
 
 def measure(table, vdd):
@@ -337,7 +336,7 @@ def measure(table, vdd):
     width_b = (ends_b - rises_b)[triggered_b]
     rail_below_v, rail_above_v = rail_excursion(table, t_start, t_end)
     v_decap = float(np.interp(t_start, time, table["vdec"]))
-    t_open, kick_zero, kick_v, kick_cm_dip_v, kick_connections = kick(table, t_start, t_fall, t_end)
+    t_open, kick_zero, kick_v, kick_cm_dip_v, kick_connections = kick(table, turns, t_start, t_fall, t_end)
     return Burst(t_enable, t_start, t_fall, t_end, f_hz, peak_v, t_80, end_v, v_decap, e_coil, e_decap, e_vdd,
                  inj_a, inj_b, inj_open, width_a, width_b, extra, rail_below_v, rail_above_v,
                  t_open, kick_zero, kick_v, kick_cm_dip_v, kick_connections)

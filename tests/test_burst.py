@@ -162,11 +162,12 @@ def test_main_needs_the_logic_supply(tmp_path, monkeypatch):
     assert burst.main([str(tmp_path)]) == 1
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["gnb", "connect"])
+def test_missing_column_fails(tmp_path, column):
     table, _ = synthetic.burst(stop=100e-9)
-    del table["gnb"]
+    del table[column]
     synthetic.write(table, tmp_path / "burst.txt")
-    with pytest.raises(WaveformError, match="no column gnb"):
+    with pytest.raises(WaveformError, match=f"no column {column}"):
         read_table(tmp_path / "burst.txt", burst.COLUMNS)
     assert burst.main([str(tmp_path)]) == 1
 
@@ -297,12 +298,3 @@ def test_connect_gate_that_never_opens_fails():
     table["connect"] = np.where(table["time"] > synthetic.T_START, synthetic.V_DECAP, 0.0)
     with pytest.raises(WaveformError, match="connect gate"):
         burst.measure(table, synthetic.VDD)
-
-
-def test_missing_connect_gate_fails(tmp_path):
-    table, _ = synthetic.burst(stop=100e-9)
-    del table["connect"]
-    synthetic.write(table, tmp_path / "burst.txt")
-    with pytest.raises(WaveformError, match="no column connect"):
-        read_table(tmp_path / "burst.txt", burst.COLUMNS)
-    assert burst.main([str(tmp_path)]) == 1
