@@ -8,7 +8,7 @@
 varm arm_source 0 pwl(0 0 23.7n 0 23.9n {vdd})
 vppm ppm_source 0 pwl(0 0 61.3n 0 61.5n {vdd} 1381.3n {vdd} 1381.5n 0)
 
-* A packet of 1320 ns bursts leaves the decap near 77% of the battery while VCM stays at half of it
+* One burst from a decap at 77% of the battery
 .ic v(xcore.vdec)={0.77*vbat}
 
 .options klu

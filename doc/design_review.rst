@@ -437,3 +437,9 @@ Review of the revised start-up plan
        H-bridge's own leakage took the common-mode error to 72 mV; a replica-driven mirror now returns
        the coil's leakage to VCM (design notes).
      - rail_excursion; main_carrier; cm_before_pulse at every corner
+   * - Y6
+     - Burst rows were called met from the pulse generator's schematic, which its drawing fails at
+       ss_cold; 1320 ns enables 250 us apart drain the decap there.
+     - measurement honesty
+     - README and datasheet say both.
+     - macro_pulsegen_extraction; long_burst_case

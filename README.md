@@ -34,8 +34,9 @@ energy, so the switches are opened there and the first tank peak after the openi
 the burst's peak. The first injection is at that peak. The H-bridge, the start-up switches, the
 comparator and the pulse generator are drawn (layout/tavio_layout.py). Every bench of the macro
 simulates the first three from their extraction. The pulse generator's extraction does not yet hold the
-macro's rows at every corner, so the macro simulates its schematic, and the other blocks stay
-schematics with estimated wire loads.
+macro's rows at every corner: with it, the injection efficiency and the amplitude at the end of 800 ns
+fail at ss_cold, and the coil goes more than 0.3 V below VSS at tt as well. So the macro simulates the
+pulse generator's schematic, and the other blocks stay schematics with estimated wire loads.
 
 ## Results
 
@@ -48,9 +49,9 @@ most blocks still are. No schematic-only run was made of this commit.
 |---|---|---|---|---|---|
 | startup: enable to 80% of peak (cycles) | at most 2 | 0.763 | 1.391 | 0.742 | met |
 | eff_typ, eff_stretch: efficiency at tt | 55%, 62% stretch | 64.65% | | | met |
-| eff_all: 8 mismatch samples at tt | at least 45% | 64.55 to 64.92% | | | met |
-| eff_corners: efficiency (own row) | at least 45% | 64.65% | 56.54% | 61.20% | met |
-| amp_end: amplitude at the end of 800 ns | at least 60% | 86.27% | 74.32% | 85.58% | met |
+| eff_all: 8 mismatch samples at tt | at least 45% | 64.55 to 64.92% | | | met with the pulse generator's schematic, fails at ss_cold with its drawing |
+| eff_corners: efficiency (own row) | at least 45% | 64.65% | 56.54% | 61.20% | met with the pulse generator's schematic, fails at ss_cold with its drawing |
+| amp_end: amplitude at the end of 800 ns | at least 60% | 86.27% | 74.32% | 85.58% | met with the pulse generator's schematic, fails at ss_cold with its drawing |
 | main_carrier: carrier (MHz) | 107.5 to 116.5 at tt | 108.86 | | | met |
 | sense_stability: extra injection pulses | 0 | 0 | 0 | 0 | met |
 | rail_excursion: coil beyond VSS or VDEC (own row, V) | at most 0.3 | 0.056 | 0.643 | 0.119 | pending |

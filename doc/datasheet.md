@@ -37,9 +37,11 @@ burst.
 
 A burst longer than the burst timer (at least 1.4 µs at every corner) is cut, and OVERRUN makes the
 sequencer hold READY and ARM low for 100 clocks and until PPM_EN is low. Keep enables within 150 to
-1320 ns and at least 250 µs apart. The limiter refills the decap at a constant current (about 4 µA at
-ss_cold, 7 µA at tt and 12 µA at ff_hot), so an 800 ns burst is paid back within about 120 µs at tt,
-and the common mode needs the rest of the 250 µs to follow the battery pin back.
+1320 ns and at least 250 µs apart. At ss_cold a series of 1320 ns enables 250 µs apart drains the decap
+faster than the limiter refills it, and the start-up fails its 2-cycle limit from the third enable. The
+limiter refills the decap at a constant current (about 4 µA at ss_cold, 7 µA at tt and 12 µA at ff_hot),
+so an 800 ns burst is paid back within about 120 µs at tt, and the common mode needs the rest of the
+250 µs to follow the battery pin back.
 
 ## Performance
 
@@ -66,6 +68,10 @@ VBAT 4.2 V behind 10 kΩ, VDD 1.98 V, 70 C).
 | Enables of the packet giving a full burst | 2 of 2 | 2 of 2 | 2 of 2 | every enable |
 | Power-down current at 70 C, worst supplies | 7.2 nA | 6.9 nA | 8.4 nA | 100 nA |
 | Burst timer, stuck enable to OVERRUN | 1.97 µs | 2.32 µs | 1.59 µs | 1.4 to 2.6 µs |
+
+These figures use the pulse generator's schematic. With its drawn layout extracted, the injection
+efficiency and the amplitude at the end of 800 ns fail their limits at ss_cold, and the coil terminals go
+more than 0.3 V below VSS at tt as well.
 
 The coil terminals go past VSS at ss_cold once the injection loop runs, because its pulses last 1.4 to
 1.5 ns there and come late, and the kick's first peak stays under its 75% floor at ss_cold. Both are on
